@@ -1,0 +1,261 @@
+# ------------------------------------------------------------------------------
+# bitstream.tcl   DC bit density and wake-up of DOUT
+# ------------------------------------------------------------------------------
+
+namespace eval bitstream {
+    variable periods 366
+    variable window  256
+    variable running 64
+    variable band    0.05
+}
+
+# ------------------------------------------------------------------------------
+# Waveform file
+# ------------------------------------------------------------------------------
+
+proc bitstream::is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# Column name to list of values
+proc bitstream::read_wave {path} {
+    if {![file isfile $path]} {
+        error "no such file: $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] == 0} {
+        error "$path is empty"
+    }
+    if {[lindex $names 0] ne "time"} {
+        error "$path: header does not start with time"
+    }
+    set count [llength $names]
+    set columns [lrepeat $count {}]
+
+    set number 1
+    set previous {}
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != $count} {
+            error "$path line $number: [llength $fields] fields, header has $count"
+        }
+        foreach field $fields {
+            if {![is_number $field]} {
+                error "$path line $number: not a number: $field"
+            }
+        }
+        set time [lindex $fields 0]
+        if {$previous ne {} && $time <= $previous} {
+            error "$path line $number: time $time does not increase"
+        }
+        set previous $time
+        for {set i 0} {$i < $count} {incr i} {
+            lset columns $i end+1 [lindex $fields $i]
+        }
+    }
+    if {$previous eq {}} {
+        error "$path has no data rows"
+    }
+
+    set wave [dict create]
+    foreach name $names values $columns {
+        dict set wave $name $values
+    }
+    return $wave
+}
+
+proc bitstream::column {wave name} {
+    if {![dict exists $wave $name]} {
+        error "no column $name (columns: [dict keys $wave])"
+    }
+    return [dict get $wave $name]
+}
+
+# Crossings of level in one direction (rise or fall) as {time index} pairs,
+# each lying between samples index and index + 1
+proc bitstream::crossings {times values level direction} {
+    set result {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    set index 0
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set high0 [expr {$v0 > $level}]
+        set high1 [expr {$v1 > $level}]
+        if {$high0 != $high1 && $high1 == ($direction eq "rise")} {
+            lappend result [list [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}] $index]
+        }
+        set t0 $t1
+        set v0 $v1
+        incr index
+    }
+    return $result
+}
+
+proc bitstream::interpolate {times values index time} {
+    set t0 [lindex $times $index]
+    set v0 [lindex $values $index]
+    set t1 [lindex $times $index+1]
+    set v1 [lindex $values $index+1]
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+# {time y} at the first count falling edges of the clock after enable
+proc bitstream::sample {wave clock dout vdd enable count} {
+    set times  [column $wave time]
+    set clocks [column $wave $clock]
+    set douts  [column $wave $dout]
+
+    # falling edges after EN
+    set edges {}
+    foreach edge [crossings $times $clocks [expr {$vdd / 2.0}] fall] {
+        if {[lindex $edge 0] > $enable} {
+            lappend edges $edge
+        }
+    }
+    if {[llength $edges] < $count} {
+        error "found [llength $edges] falling edges of $clock after EN, need $count"
+    }
+
+    # DOUT at each edge
+    set samples {}
+    foreach edge [lrange $edges 0 $count-1] {
+        lassign $edge time index
+        set level [interpolate $times $douts $index $time]
+        if {$level < 0.2 * $vdd} {
+            lappend samples [list $time -1]
+        } elseif {$level > 0.8 * $vdd} {
+            lappend samples [list $time 1]
+        } else {
+            error [format "%s is %.4g V at %.9g s, between the logic levels" $dout $level $time]
+        }
+    }
+    return $samples
+}
+
+# Triangular weights w_j = min(j + 1, 256 - j), j = 0..255, over the last 256
+# of the 366 periods (periods 110 to 365).
+proc bitstream::density {ys} {
+    variable periods
+    variable window
+    set first [expr {$periods - $window}]
+    set sum 0
+    set total 0
+    for {set j 0} {$j < $window} {incr j} {
+        set weight [expr {min($j + 1, $window - $j)}]
+        incr sum [expr {$weight * [lindex $ys $first+$j]}]
+        incr total $weight
+    }
+    return [expr {double($sum) / $total}]
+}
+
+# Time of the falling edge that samples the last bit of the earliest 64-period
+# window from which on every running mean stays in the band
+proc bitstream::wakeup {samples density} {
+    variable running
+    variable band
+    set ys [lmap sample $samples {lindex $sample 1}]
+    set sum [::tcl::mathop::+ {*}[lrange $ys 0 $running-1]]
+    set settled {}
+    for {set k [expr {$running - 1}]} {$k < [llength $ys]} {incr k} {
+        if {$k >= $running} {
+            incr sum [expr {[lindex $ys $k] - [lindex $ys $k-$running]}]
+        }
+        if {abs(double($sum) / $running - $density) > $band} {
+            set settled {}
+        } elseif {$settled eq {}} {
+            set settled $k
+        }
+    }
+    if {$settled eq {}} {
+        error [format "no wake-up: the last %d-period mean is more than %g from the density %.4f" \
+            $running $band $density]
+    }
+    return [lindex $samples $settled 0]
+}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+# Options that take a value are listed in defaults, where {} marks a required
+# one. Flags take no value and default to 0.
+proc bitstream::options {arguments defaults flags numeric} {
+    set options $defaults
+    foreach flag $flags {
+        dict set options $flag 0
+    }
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments name]
+        if {$name in $flags} {
+            dict set options $name 1
+        } elseif {[dict exists $defaults $name]} {
+            if {[llength $arguments] == 0} {
+                error "$name needs a value"
+            }
+            set arguments [lassign $arguments value]
+            dict set options $name $value
+        } else {
+            error "unknown option $name"
+        }
+    }
+    dict for {name value} $options {
+        if {$value eq {} && $name eq "-vdd"} {
+            error "no -vdd given and SIGNOFF_VDD is not set"
+        }
+        if {$value eq {}} {
+            error "missing $name"
+        }
+        if {$name in $numeric && ![is_number $value]} {
+            error "$name is not a number: $value"
+        }
+    }
+    return $options
+}
+
+proc bitstream::default_vdd {} {
+    if {[info exists ::env(SIGNOFF_VDD)]} {
+        return $::env(SIGNOFF_VDD)
+    }
+    return {}
+}
+
+proc bitstream::main {arguments} {
+    variable periods
+    if {[llength $arguments] == 0} {
+        error "usage: bitstream.tcl FILE -dout COLUMN -ideal Y -enable SECONDS\
+            ?-clock COLUMN? ?-vdd VOLTS? ?-wakeup?"
+    }
+    set options [options [lrange $arguments 1 end] \
+        [list -dout {} -ideal {} -enable {} -clock v(clk) -vdd [default_vdd]] \
+        {-wakeup} {-ideal -enable -vdd}]
+
+    set wave [read_wave [lindex $arguments 0]]
+    set samples [sample $wave [dict get $options -clock] [dict get $options -dout] \
+        [dict get $options -vdd] [dict get $options -enable] $periods]
+    set density [density [lmap sample $samples {lindex $sample 1}]]
+    puts [format "density_error_pct = %.4f" [expr {100.0 * ($density - [dict get $options -ideal])}]]
+
+    if {[dict get $options -wakeup]} {
+        set time [wakeup $samples $density]
+        puts [format "wakeup_ms = %.4f" [expr {1e3 * ($time - [dict get $options -enable])}]]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {bitstream::main $argv} message]} {
+        puts stderr "bitstream: $message"
+        exit 1
+    }
+}
