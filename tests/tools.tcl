@@ -317,6 +317,28 @@ proc stream_case {name bits arguments expected {message {}} {levels {}}} {
     }
 }
 
+# Two streams of the same run in one file: v(dout) and v(ref).
+proc pair_case {name bits reference arguments expected {message {}}} {
+    global scratch bitstream_tool
+    set first [file join $scratch $name.a.txt]
+    set second [file join $scratch $name.b.txt]
+    stream_wave $first $bits
+    stream_wave $second $reference
+    set rows {}
+    foreach a [lrange [split [string trimright [slurp $first] \n] \n] 1 end] \
+            b [lrange [split [string trimright [slurp $second] \n] \n] 1 end] {
+        lappend rows [concat $a [lindex $b 3]]
+    }
+    set wave [file join $scratch $name.txt]
+    write_rows $wave "time v(clk) v(en) v(dout) v(ref)" $rows
+    set result [run $bitstream_tool $wave -dout v(dout) -enable 1e-6 -vdd 1.8 {*}$arguments]
+    if {$message eq {}} {
+        expect_pass $result $expected
+    } else {
+        expect_fail $result $message $expected
+    }
+}
+
 proc garbled {name lines} {
     global scratch
     set path [file join $scratch $name.txt]
@@ -382,6 +404,18 @@ try {
     case weak_low {stream_case weak_low $zeros {-ideal -1} {density_error_pct 0} {} {0 0.35}}
     case bad_high {stream_case bad_high $ones {-ideal 1} {} {is 1.43 V at} {1 1.43}}
     case bad_low {stream_case bad_low $zeros {-ideal -1} {} {is 0.37 V at} {0 0.37}}
+
+    # Density against a second stream of the same run, in both orders
+    set plus_half [string repeat 0111 92]
+    set minus_half [string repeat 0001 92]
+    case delta_up {pair_case delta_up $plus_half $minus_half {-ideal 0.5 -reference v(ref)} \
+        {density_error_pct 0 density_delta_pct 100}}
+    case delta_down {pair_case delta_down $minus_half $plus_half {-ideal -0.5 -reference v(ref)} \
+        {density_error_pct 0 density_delta_pct -100}}
+    case delta_half {pair_case delta_half $plus_half [string repeat 01 184] {-ideal 0.5 -reference v(ref)} \
+        {density_error_pct 0 density_delta_pct 50}}
+    case delta_missing {pair_case delta_missing $plus_half $minus_half {-ideal 0.5 -reference v(other)} \
+        {density_error_pct 0} "no column v(other)"}
 
     # Sampling edge
 

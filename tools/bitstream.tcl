@@ -235,10 +235,10 @@ proc bitstream::main {arguments} {
     variable periods
     if {[llength $arguments] == 0} {
         error "usage: bitstream.tcl FILE -dout COLUMN -ideal Y -enable SECONDS\
-            ?-clock COLUMN? ?-vdd VOLTS? ?-wakeup?"
+            ?-clock COLUMN? ?-vdd VOLTS? ?-wakeup? ?-reference COLUMN?"
     }
     set options [options [lrange $arguments 1 end] \
-        [list -dout {} -ideal {} -enable {} -clock v(clk) -vdd [default_vdd]] \
+        [list -dout {} -ideal {} -enable {} -clock v(clk) -vdd [default_vdd] -reference none] \
         {-wakeup} {-ideal -enable -vdd}]
 
     set wave [read_wave [lindex $arguments 0]]
@@ -246,6 +246,15 @@ proc bitstream::main {arguments} {
         [dict get $options -vdd] [dict get $options -enable] $periods]
     set density [density [lmap sample $samples {lindex $sample 1}]]
     puts [format "density_error_pct = %.4f" [expr {100.0 * ($density - [dict get $options -ideal])}]]
+
+    # a second stream of the same run, against which the density is compared
+    set reference [dict get $options -reference]
+    if {$reference ne "none"} {
+        set others [sample $wave [dict get $options -clock] $reference \
+            [dict get $options -vdd] [dict get $options -enable] $periods]
+        set other [density [lmap sample $others {lindex $sample 1}]]
+        puts [format "density_delta_pct = %.4f" [expr {100.0 * ($density - $other)}]]
+    }
 
     if {[dict get $options -wakeup]} {
         set time [wakeup $samples $density]
