@@ -157,27 +157,27 @@ C {lab_pin.sym} 1060 880 0 1 {name=l80 lab=IC2}
 C {lab_pin.sym} 1020 850 0 0 {name=l81 lab=CLR}
 C {lab_pin.sym} 1060 850 0 1 {name=l82 lab=AVSS}
 T {Estimated wire loads, to be replaced by extraction} 1800 0 0 0 0.25 0.25 {}
-C {capa.sym} 1800 150 0 0 {name=Cw0 value=5f m=1}
+C {capa.sym} 1800 150 0 0 {name=Cw0 value=5f m=1 device="wire load estimate"}
 C {lab_pin.sym} 1800 120 0 1 {name=l83 lab=IC1}
 C {lab_pin.sym} 1800 180 0 1 {name=l84 lab=AVSS}
-C {capa.sym} 1920 150 0 0 {name=Cw1 value=5f m=1}
+C {capa.sym} 1920 150 0 0 {name=Cw1 value=5f m=1 device="wire load estimate"}
 C {lab_pin.sym} 1920 120 0 1 {name=l85 lab=IC2}
 C {lab_pin.sym} 1920 180 0 1 {name=l86 lab=AVSS}
-C {capa.sym} 2040 150 0 0 {name=Cw2 value=2f m=1}
+C {capa.sym} 2040 150 0 0 {name=Cw2 value=2f m=1 device="wire load estimate"}
 C {lab_pin.sym} 2040 120 0 1 {name=l87 lab=GC1B}
 C {lab_pin.sym} 2040 180 0 1 {name=l88 lab=AVSS}
-C {capa.sym} 2160 150 0 0 {name=Cw3 value=2f m=1}
+C {capa.sym} 2160 150 0 0 {name=Cw3 value=2f m=1 device="wire load estimate"}
 C {lab_pin.sym} 2160 120 0 1 {name=l89 lab=GC1P}
 C {lab_pin.sym} 2160 180 0 1 {name=l90 lab=AVSS}
-C {capa.sym} 1800 300 0 0 {name=Cw4 value=2f m=1}
+C {capa.sym} 1800 300 0 0 {name=Cw4 value=2f m=1 device="wire load estimate"}
 C {lab_pin.sym} 1800 270 0 1 {name=l91 lab=GC1N}
 C {lab_pin.sym} 1800 330 0 1 {name=l92 lab=AVSS}
-C {capa.sym} 1920 300 0 0 {name=Cw5 value=2f m=1}
+C {capa.sym} 1920 300 0 0 {name=Cw5 value=2f m=1 device="wire load estimate"}
 C {lab_pin.sym} 1920 270 0 1 {name=l93 lab=GC2B}
 C {lab_pin.sym} 1920 330 0 1 {name=l94 lab=AVSS}
-C {capa.sym} 2040 300 0 0 {name=Cw6 value=2f m=1}
+C {capa.sym} 2040 300 0 0 {name=Cw6 value=2f m=1 device="wire load estimate"}
 C {lab_pin.sym} 2040 270 0 1 {name=l95 lab=GC2P}
 C {lab_pin.sym} 2040 330 0 1 {name=l96 lab=AVSS}
-C {capa.sym} 2160 300 0 0 {name=Cw7 value=2f m=1}
+C {capa.sym} 2160 300 0 0 {name=Cw7 value=2f m=1 device="wire load estimate"}
 C {lab_pin.sym} 2160 270 0 1 {name=l97 lab=GC2N}
 C {lab_pin.sym} 2160 330 0 1 {name=l98 lab=AVSS}

@@ -112,30 +112,30 @@ C {lab_pin.sym} 820 20 0 1 {name=l27 sig_type=std_logic lab=C}
 C {lab_pin.sym} 820 50 0 1 {name=l28 sig_type=std_logic lab=AVDD}
 T {small switch, under 1 fF on INN} 860 60 0 0 0.15 0.15 {}
 T {Estimated wire loads} 1300 -520 0 0 0.3 0.3 {}
-C {capa.sym} 1300 -400 0 0 {name=Cw1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1300 -400 0 0 {name=Cw1 m=1 value=1f device="wire load estimate"}
 C {lab_pin.sym} 1300 -430 0 0 {name=l29 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1300 -370 0 0 {name=l30 sig_type=std_logic lab=AVSS}
-C {capa.sym} 1420 -400 0 0 {name=Cw2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1420 -400 0 0 {name=Cw2 m=1 value=1f device="wire load estimate"}
 C {lab_pin.sym} 1420 -430 0 0 {name=l31 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1420 -370 0 0 {name=l32 sig_type=std_logic lab=AVSS}
-C {capa.sym} 1540 -400 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1540 -400 0 0 {name=Cw3 m=1 value=2f device="wire load estimate"}
 C {lab_pin.sym} 1540 -430 0 0 {name=l33 sig_type=std_logic lab=C}
 C {lab_pin.sym} 1540 -370 0 0 {name=l34 sig_type=std_logic lab=AVSS}
-C {capa.sym} 1660 -400 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1660 -400 0 0 {name=Cw4 m=1 value=5f device="wire load estimate"}
 C {lab_pin.sym} 1660 -430 0 0 {name=l35 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1660 -370 0 0 {name=l36 sig_type=std_logic lab=AVSS}
-C {capa.sym} 1780 -400 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1780 -400 0 0 {name=Cw5 m=1 value=5f device="wire load estimate"}
 C {lab_pin.sym} 1780 -430 0 0 {name=l37 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1780 -370 0 0 {name=l38 sig_type=std_logic lab=AVSS}
-C {capa.sym} 1300 -220 0 0 {name=Cw6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1300 -220 0 0 {name=Cw6 m=1 value=5f device="wire load estimate"}
 C {lab_pin.sym} 1300 -250 0 0 {name=l39 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1300 -190 0 0 {name=l40 sig_type=std_logic lab=AVSS}
-C {capa.sym} 1420 -220 0 0 {name=Cw7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1420 -220 0 0 {name=Cw7 m=1 value=5f device="wire load estimate"}
 C {lab_pin.sym} 1420 -250 0 0 {name=l41 sig_type=std_logic lab=VCD}
 C {lab_pin.sym} 1420 -190 0 0 {name=l42 sig_type=std_logic lab=AVSS}
-C {capa.sym} 1540 -220 0 0 {name=Cw8 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1540 -220 0 0 {name=Cw8 m=1 value=3f device="wire load estimate"}
 C {lab_pin.sym} 1540 -250 0 0 {name=l43 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1540 -190 0 0 {name=l44 sig_type=std_logic lab=AVSS}
-C {capa.sym} 1660 -220 0 0 {name=Cw9 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1660 -220 0 0 {name=Cw9 m=1 value=3f device="wire load estimate"}
 C {lab_pin.sym} 1660 -250 0 0 {name=l45 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1660 -190 0 0 {name=l46 sig_type=std_logic lab=AVSS}

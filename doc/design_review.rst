@@ -1,0 +1,157 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   Review of the HAZLO plan, findings and coverage
+.. ----------------------------------------------------------------------------
+
+HAZLO design review
+===================
+
+1 Scope
+-------
+
+The plan of HAZLO was reviewed against its requirements before any design
+work, by readers who had only the requirements and the plan and worked
+concrete cases through it by hand and with idealised behavioural loops. A
+second reading of the plan later added four cases (S1 to S4). The table below
+gives each finding with its failing case, its severity, the fix and the test
+or run that covers it. A run named "typical" was made at that corner only;
+the figures come from the schematic.
+
+2 Findings
+----------
+
+The findings and their coverage are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With +40 nA flowing before EN, the reset stored the input imbalance in
+       the QFG gates, and the density came out at -1.00, +1.00 or 0.00 by the
+       DAC state during RST.
+     - Serious
+     - INP tied to INN, X1P to X1N and X2P to X2N during RST, the states held
+       at V_S, every QFG gate shorted to its own pair's diode node, gates
+       released at the fall of RST and ties at the next rising CLK edge. The
+       input tie is 4/0.15 so that the DAC current crossing it leaves no
+       stored drop.
+     - reset_release testbench (row reset_dout_state: DOUT forced high during
+       RST against DOUT low, within 1 %FS), which also prints INP, INN and
+       every QFG gate at the fall of RST. Typical only so far; slow and fast
+       are pending.
+   * - R2
+     - The offset budget reached the limit and left out the PMOS mirrors, the
+       I_T sources and the I_B0 sources.
+     - Serious
+     - Every unshared device of the first-integrator path is sized for
+       matching: the G00, G10 and state-1 CMFB devices are one QFG unit of
+       200 um^2, the G10 mirror is 2 x 2/20 in series on each side, and the
+       IB0, IT10 and IC1 sources are PMOS stacks of 350 to 440 um^2 near
+       V_ov = 0.24 V.
+     - offset row (16 seeds). The table of each device's share is not made
+       yet and is pending.
+   * - R3
+     - The input node's lag broke the wake-up row and cut the SNDR margin.
+     - Serious
+     - w near 1/3 for every QFG, 200 um^2 input devices, a small G20 unit on
+       the input node, and a direct-path coefficient raised to about 3.3 by
+       estimate (I_T20 / I_T21 = 1.8 with the first integrator at about half
+       gain), see note wakeup_spread.
+     - wakeup row; known-answer tests of the wake-up code (ideal loop at
+       0.419, one late excursion). The recorded behavioural sweep with the
+       measured lag belongs to the model and is pending.
+   * - R4
+     - The IREF source's shunt made I_DAC 7 to 8 % low.
+     - Serious
+     - IREF diode in weak inversion (W/L 20, cascoded), source of 1 GOhm in
+       every bench.
+     - dac testbench (rows dac_gain within 1.5 % and iref_voltage at most
+       0.5 V) and the dc_density rows.
+   * - R5
+     - A latch opened by CLK behind the regenerative comparator moved the
+       DAC edge with the input and passed the comparator's reset level.
+     - Serious
+     - SR latch after the comparator, D-latch on a clock delayed by t_d of
+       50 to 140 ns.
+     - comparator testbench at every corner (rows dac_edge_spread and
+       q_edge_spread under 5 ns over 10 uV to 100 mV, latch_delay under
+       200 ns).
+   * - R6
+     - A weakly-on reset switch in the .noise bench adds noise that the
+       product does not have.
+     - Serious
+     - The .noise bench leaves the switches' own noise out and prints the
+       share left out.
+     - Not built: the .noise bench belongs to the model and is pending.
+   * - R7
+     - NMOS state ties and holds cannot pass 1 V at the slow corner.
+     - Minor
+     - Transmission gates for every tie and hold.
+     - modulator_dc at the slow corner. A print of X1 and X2 at the end of
+       RST is not made yet.
+   * - R8
+     - The QFG drift budget ignored gmin and junction leakage.
+     - Minor
+     - The budget is the difference between the halves.
+     - Not covered yet: the 100 ms drift testbench is pending (see S4).
+   * - R9
+     - The power table left out about 840 nA of branches.
+     - Minor
+     - Full table.
+     - power row.
+   * - R10
+     - The CPU time of the longest run was not known.
+     - Minor
+     - The modulator_dc run is timed.
+     - The time of the modulator_dc run is recorded in the README.
+   * - S1
+     - One state-1 CMFB device for both halves gives equal discharge
+       currents, and Ic I1P - Ic I1N makes the first integrator leak with a
+       corner near 16 kHz. Every density row still passes.
+     - Serious
+     - X1P is discharged by a QFG device driven by X1N and X1N by one driven
+       by X1P, so the product terms cancel in the difference. Both devices
+       are counted in the offset row.
+     - offset row. The first integrator's leak measured on transistors is
+       for the model and is pending.
+   * - S2
+     - The large G10 output mirror adds half a period or more of lag.
+     - Serious
+     - The mirror is 2 x 2/20 per side (about 80 um^2), the first
+       integrator's capacitor is twice the second's, and the lag that is left
+       sits in the integrator path, where the raised direct-path coefficient
+       takes it up. A larger, slower mirror made the first integrator's own
+       local loop ring (note mirror_lag).
+     - modulator_dc and wakeup rows; offset row for the mirror's share.
+   * - S3
+     - A .noise bench with the reset switches closed shorts the capacitive
+       signal path of G10, so the input noise of G00, the I_B0 sources and
+       the DAC hardly reaches the output.
+     - Serious
+     - In the .noise deck only, a very large inductor goes in series with
+       each closed QFG switch, and the gain is checked against a transient
+       run.
+     - Not built: pending with the model.
+   * - S4
+     - Open QFG switches leak by their lower terminal, which follows the
+       signal, so the halves can drift apart by more than 0.2 mV in a
+       100 ms burst at the fast corner.
+     - Serious
+     - Two series switches with the middle node held near the gate's reset
+       voltage, if the testbench shows the drift.
+     - Not covered yet: the testbench that extrapolates the p-n drift at
+       +40 nA to 100 ms is pending.
+
+3 Changes against the plan
+--------------------------
+
+The QFG reset switches are driven by CLR, which is RST or not EN, and not by
+RST alone. They stay closed through power-down, so no gate floats while the
+block is off, the DC operating point of every testbench is defined, and no
+charge left from a burst can hold a QFG device on. Wake-up is unchanged,
+because EN and RST rise together.
