@@ -76,8 +76,9 @@ The findings and their coverage are listed in the following table.
      - A latch opened by CLK behind the regenerative comparator moved the
        DAC edge with the input and passed the comparator's reset level.
      - Serious
-     - SR latch after the comparator, D-latch on a clock delayed by t_d of
-       50 to 140 ns.
+     - SR latch after the comparator, D-latch open from t_d after the rising
+       edge of CLK (52 to 151 ns over the corners) until CLK falls (note
+       dout_glitch).
      - comparator testbench at every corner (rows dac_edge_spread and
        q_edge_spread under 5 ns over 10 uV to 100 mV, latch_delay under
        200 ns).
@@ -108,7 +109,8 @@ The findings and their coverage are listed in the following table.
      - The CPU time of the longest run was not known.
      - Minor
      - The modulator_dc run is timed.
-     - The time of the modulator_dc run is recorded in the README.
+     - The time of the modulator_dc run (579 s on one thread, both
+       modulators) is recorded in the README.
    * - S1
      - One state-1 CMFB device for both halves gives equal discharge
        currents, and Ic I1P - Ic I1N makes the first integrator leak with a

@@ -1,0 +1,70 @@
+.. ----------------------------------------------------------------------------
+.. budgets.rst   First cut against the budgets of the plan
+.. ----------------------------------------------------------------------------
+
+First cut against the budgets
+=============================
+
+1 Sizes
+-------
+
+Every QFG device of the first-integrator path (G00, G10, the state-1 CMFB
+devices) is one unit: nfet_01v8 of 40/5 um (200 um^2) with two 19 x 19 um
+MIM inputs of about 0.75 pF, close to the unit's own gate capacitance, so w is
+near 1/3. The second-stage devices (G20, G21, state-2 CMFB) are a smaller unit
+of 20/2 um with 8.3 x 8.3 um inputs scaled to its gate capacitance. State 1
+has 6 pF of MIM and state 2 has 3 pF. The first integrator runs at I_T10 =
+50 nA, G20 at 90 nA, G21 at 50 nA, and the CMFB references at 50 nA and
+140 nA. I_B0 is 60 nA on each input and I_DAC is 100 nA.
+
+2 Budgets
+---------
+
+The table compares the first cut with each budget. Figures come from the
+schematic, in the whole run of `signoff run signoff/hazlo.toml` that the
+README quotes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Aim
+     - First cut
+     - Status
+   * - Power
+     - about 6 uW, limit 12 uW
+     - 4.15 uW (supply, typical)
+     - met
+   * - Offset, abs(mean) + 3 sigma
+     - 6 nA, limit 8 nA
+     - 6.31 nA (offset, 16 seeds)
+     - leaves the aim by 0.3 nA, inside the limit
+   * - Systematic offset
+     - under 0.3 nA
+     - not judged on its own; the offset row's mean over 16 seeds is about
+       0.2 nA
+     - met by the mean
+   * - DC density error at typical
+     - 1 %FS
+     - -0.97 and +0.82 %FS (modulator_dc)
+     - met, with little margin; almost all of it is gain (-0.9 %FS at each
+       sign, a density 2.2 % short), and the offset part is -0.08 %FS
+   * - DC density error at every corner
+     - 2 %FS
+     - -0.90 / +0.74 (slow) and -0.40 / +0.16 %FS (fast)
+     - met
+   * - Wake-up
+     - 0.8 ms
+     - 0.659 to 0.679 ms
+     - met
+   * - Input-node lag
+     - 0.1 T
+     - not measured in a kept testbench; exploratory runs of the loop filter
+       showed a settling of the input node of about 1.5 us (0.15 T) after a
+       DAC step
+     - left by the first cut; the raised direct-path coefficient takes it up,
+       and the model is to carry the measured lag
+   * - QFG drift between halves in 100 ms
+     - 0.2 mV
+     - not measured
+     - pending
