@@ -24,7 +24,7 @@ rclr clr_src clr 1k
 
 * DAC held at 0 (into INP), then at 1 (into INN); both low for 10 ns between
 vq  q_src  0 pwl(0 0 505u 0 505.005u {vdd})
-vqb qb_src 0 pwl(0 {vdd} 505.01u {vdd} 505.015u 0)
+vqb qb_src 0 pwl(0 {vdd} 504.99u {vdd} 504.995u 0)
 rq  q_src  q  1k
 rqb qb_src qb 1k
 
@@ -63,7 +63,7 @@ bsn inn 0 i = 0.5*v(servo)
 set num_threads=1
 save v(servo) v(x1p) v(x1n)
 tran 100n 1.005m
-meas tran in_zero avg v(servo) from=405u to=505u
+meas tran in_zero avg v(servo) from=404.9u to=504.9u
 meas tran in_one avg v(servo) from=905u to=1.005m
 let offset_na = 1e9 * (in_zero + in_one) / 2
 let dac_zero_na = -1e9 * in_zero
