@@ -305,16 +305,21 @@ proc read_case {path} {
     return $spec
 }
 
-proc stream_case {name bits arguments expected {message {}} {levels {}}} {
-    global scratch bitstream_tool
-    set wave [file join $scratch $name.txt]
-    stream_wave $wave $bits $levels
-    set result [run $bitstream_tool $wave -dout v(dout) -enable 1e-6 -vdd 1.8 {*}$arguments]
+# Pass with the expected figures, or fail with the message where one is given
+proc expect_either {result expected message} {
     if {$message eq {}} {
         expect_pass $result $expected
     } else {
         expect_fail $result $message $expected
     }
+}
+
+proc stream_case {name bits arguments expected {message {}} {levels {}}} {
+    global scratch bitstream_tool
+    set wave [file join $scratch $name.txt]
+    stream_wave $wave $bits $levels
+    expect_either [run $bitstream_tool $wave -dout v(dout) -enable 1e-6 -vdd 1.8 {*}$arguments] \
+        $expected $message
 }
 
 # Two streams of the same run in one file: v(dout) and v(ref).
@@ -331,12 +336,8 @@ proc pair_case {name bits reference arguments expected {message {}}} {
     }
     set wave [file join $scratch $name.txt]
     write_rows $wave "time v(clk) v(en) v(dout) v(ref)" $rows
-    set result [run $bitstream_tool $wave -dout v(dout) -enable 1e-6 -vdd 1.8 {*}$arguments]
-    if {$message eq {}} {
-        expect_pass $result $expected
-    } else {
-        expect_fail $result $message $expected
-    }
+    expect_either [run $bitstream_tool $wave -dout v(dout) -enable 1e-6 -vdd 1.8 {*}$arguments] \
+        $expected $message
 }
 
 proc garbled {name lines} {

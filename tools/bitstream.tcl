@@ -231,8 +231,15 @@ proc bitstream::default_vdd {} {
     return {}
 }
 
-proc bitstream::main {arguments} {
+# Samples and density of one DOUT column, as the command line options give them
+proc bitstream::stream {wave options column} {
     variable periods
+    set samples [sample $wave [dict get $options -clock] $column \
+        [dict get $options -vdd] [dict get $options -enable] $periods]
+    return [list $samples [density [lmap sample $samples {lindex $sample 1}]]]
+}
+
+proc bitstream::main {arguments} {
     if {[llength $arguments] == 0} {
         error "usage: bitstream.tcl FILE -dout COLUMN -ideal Y -enable SECONDS\
             ?-clock COLUMN? ?-vdd VOLTS? ?-wakeup? ?-reference COLUMN?"
@@ -242,17 +249,13 @@ proc bitstream::main {arguments} {
         {-wakeup} {-ideal -enable -vdd}]
 
     set wave [read_wave [lindex $arguments 0]]
-    set samples [sample $wave [dict get $options -clock] [dict get $options -dout] \
-        [dict get $options -vdd] [dict get $options -enable] $periods]
-    set density [density [lmap sample $samples {lindex $sample 1}]]
+    lassign [stream $wave $options [dict get $options -dout]] samples density
     puts [format "density_error_pct = %.4f" [expr {100.0 * ($density - [dict get $options -ideal])}]]
 
     # a second stream of the same run, against which the density is compared
     set reference [dict get $options -reference]
     if {$reference ne "none"} {
-        set others [sample $wave [dict get $options -clock] $reference \
-            [dict get $options -vdd] [dict get $options -enable] $periods]
-        set other [density [lmap sample $others {lindex $sample 1}]]
+        set other [lindex [stream $wave $options $reference] 1]
         puts [format "density_delta_pct = %.4f" [expr {100.0 * ($density - $other)}]]
     }
 
