@@ -36,5 +36,7 @@ latch then closed on the glitch and stored the wrong bit for the period. The
 wire loads of the comparator block were therefore re-estimated at 3 fF for
 each net of the static logic and 5 fF for clocks and outputs, which a routed
 net of this size carries anyway, in place of 0.5 to 2 fF. With both changes
-the fast-corner modulator_dc run measured -0.55 and +0.17 %FS with no glitch,
-and the comparator testbench kept its spreads under 1.5 ns at every corner.
+the fast-corner modulator_dc run (schematic, `signoff sim`, with I_T20 then
+at 70 nA) measured -0.55 and +0.17 %FS with no glitch,
+and the comparator testbench (schematic) kept its spreads under 1.5 ns at
+every corner.
