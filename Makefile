@@ -8,7 +8,7 @@ CELLS    := hazlo_loop_filter hazlo_cmfb hazlo_comparator hazlo_dac hazlo_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist main test test-tools signoff clean
+.PHONY: all netlist main test test-tools test-overload signoff clean sine range margin
 .NOTPARALLEL:
 
 all: main
@@ -17,7 +17,7 @@ all: main
 # Netlists
 # ------------------------------------------------------------------------------
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/hazlo_overload.spice
 
 # xschem fails now and then without its own folder in HOME
 build/netlist/%.spice: cells/%.sch
@@ -28,6 +28,45 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Overload detector: Yosys to the kit's cells, then SPICE
+# ------------------------------------------------------------------------------
+
+SC_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+build/synth/hazlo_overload.v: rtl/hazlo_overload.sv rtl/synth_overload.tcl
+	@mkdir -p $(@D)
+	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/synth/hazlo_overload.log -c rtl/synth_overload.tcl
+
+build/netlist/hazlo_overload.spice: build/synth/hazlo_overload.v rtl/gate_spice.tcl
+	@mkdir -p $(@D)
+	tclsh rtl/gate_spice.tcl $< $(SC_SPICE) $@ \
+	    AVDD+ AVSS- CLK=clk EN=en RST=rst DOUT=dout RSTI=rst_int OVL=ovl
+
+# ------------------------------------------------------------------------------
+# Layout of the loop filter and its picture
+# ------------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-picture
+
+layout: build/layout/hazlo_loop_filter.gds
+
+# Magic stops at a Tcl error and still exits 0, so the GDS is removed first
+# and looked for afterwards.
+build/layout/hazlo_loop_filter.gds: layout/hazlo_loop_filter.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
+	@test -s $@ || { tail -5 $(@D)/magic.log; echo "Magic wrote no GDS; see $(@D)/magic.log"; exit 1; }
+
+layout-picture: doc/layout_loop_filter.png
+
+doc/layout_loop_filter.png: build/layout/hazlo_loop_filter.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+# ------------------------------------------------------------------------------
 # Main job: the modulator at +40 nA (and -40 nA) at the typical corner
 # ------------------------------------------------------------------------------
 
@@ -36,15 +75,45 @@ main: netlist
 	signoff sim signoff/hazlo.toml supply --corner typical
 
 # ------------------------------------------------------------------------------
+# Long runs outside CI, each corner on one thread in parallel
+# ------------------------------------------------------------------------------
+
+LONG := signoff sim tb/long.toml
+
+# -3 dBFS at 122.07 Hz for 8292 periods: SNDR, HD2 and HD3 with the bits and
+# a spectrum plot in build/long/sine_CORNER.*
+sine: netlist
+	$(LONG) sine --corner typical,slow,fast -j 3 --out build/long/sine
+	@for corner in typical slow fast; do \
+	    cp build/long/sine/spec/sine/$$corner/sine.bits build/long/sine_$$corner.bits; \
+	    cp build/long/sine/spec/sine/$$corner/sine.png build/long/sine_$$corner.png; \
+	done
+
+# Ends of the input range: +-90 nA and a burst of +150 nA, typical and slow
+range: netlist
+	$(LONG) range burst --corner typical,slow -j 4 --out build/long/range
+
+# Wake-up margin: +39 and +41 nA at every corner, 1100 periods at typical
+margin: netlist
+	$(LONG) wakeup_margin --corner typical,slow,fast -j 3 --out build/long/margin
+	$(LONG) dc_long --corner typical -j 1 --out build/long/dc_long
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
-test: test-tools signoff
+test: test-tools test-overload signoff
 
 test-tools:
 	tclsh tests/tools.tcl
+	tclsh tests/qfg_parasitics.tcl
 
-signoff: netlist
+test-overload: rtl/hazlo_overload.sv tests/overload_tb.sv
+	@mkdir -p build/sim
+	iverilog -g2012 -Wall -Wno-timescale -o build/sim/overload_tb.vvp tests/overload_tb.sv rtl/hazlo_overload.sv
+	vvp -n build/sim/overload_tb.vvp
+
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \

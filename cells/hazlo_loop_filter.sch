@@ -244,12 +244,13 @@ T {state-2 mirror output} 910 1140 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1400 0 0 {name=C1P model=cap_mim_m3_1 W=54.5 L=54.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 1370 0 1 {name=l127 lab=X1P}
 C {lab_pin.sym} 800 1430 0 1 {name=l128 lab=AVSS}
-T {state 1, 6 pF: twice state 2, so the first integrator
-runs at half gain and its local loop stays slow against the G10 mirror} 890 1390 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1600 0 0 {name=C2P model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+T {state 1, 6 pF: the first integrator runs at half gain
+and its local loop stays slow against the G10 mirror} 890 1390 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1600 0 0 {name=C2P model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 1570 0 1 {name=l129 lab=X2P}
 C {lab_pin.sym} 800 1630 0 1 {name=l130 lab=AVSS}
-T {state 2, 3 pF plus the QFG inputs on it} 890 1590 0 0 0.18 0.18 {}
+T {state 2, 8 pF: with 45 nA of G20 and G21 its time constant is about 2 T,
+so X2 stays within 0.1 V of VS at 90 % of full scale} 890 1590 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=MH1NP L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -502,12 +503,13 @@ T {state-2 mirror output} 2510 1140 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1400 0 0 {name=C1N model=cap_mim_m3_1 W=54.5 L=54.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 1370 0 1 {name=l255 lab=X1N}
 C {lab_pin.sym} 2400 1430 0 1 {name=l256 lab=AVSS}
-T {state 1, 6 pF: twice state 2, so the first integrator
-runs at half gain and its local loop stays slow against the G10 mirror} 2490 1390 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1600 0 0 {name=C2N model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+T {state 1, 6 pF: the first integrator runs at half gain
+and its local loop stays slow against the G10 mirror} 2490 1390 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1600 0 0 {name=C2N model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 1570 0 1 {name=l257 lab=X2N}
 C {lab_pin.sym} 2400 1630 0 1 {name=l258 lab=AVSS}
-T {state 2, 3 pF plus the QFG inputs on it} 2490 1590 0 0 0.18 0.18 {}
+T {state 2, 8 pF: with 45 nA of G20 and G21 its time constant is about 2 T,
+so X2 stays within 0.1 V of VS at 90 % of full scale} 2490 1590 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1800 0 0 {name=MH1NN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -592,94 +594,3 @@ C {lab_pin.sym} 3420 790 0 1 {name=l295 lab=X2P}
 C {lab_pin.sym} 3420 850 0 1 {name=l296 lab=X2N}
 C {lab_pin.sym} 3380 820 0 0 {name=l297 lab=TIEB}
 C {lab_pin.sym} 3420 820 0 1 {name=l298 lab=AVDD}
-T {Estimated wire loads, to be replaced by extraction} 3400 1000 0 0 0.25 0.25 {}
-C {capa.sym} 3400 1150 0 0 {name=Cw0 value=10f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3400 1120 0 1 {name=l299 lab=INP}
-C {lab_pin.sym} 3400 1180 0 1 {name=l300 lab=AVSS}
-C {capa.sym} 3520 1150 0 0 {name=Cw1 value=10f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3520 1120 0 1 {name=l301 lab=INN}
-C {lab_pin.sym} 3520 1180 0 1 {name=l302 lab=AVSS}
-C {capa.sym} 3640 1150 0 0 {name=Cw2 value=20f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3640 1120 0 1 {name=l303 lab=X1P}
-C {lab_pin.sym} 3640 1180 0 1 {name=l304 lab=AVSS}
-C {capa.sym} 3760 1150 0 0 {name=Cw3 value=20f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3760 1120 0 1 {name=l305 lab=X1N}
-C {lab_pin.sym} 3760 1180 0 1 {name=l306 lab=AVSS}
-C {capa.sym} 3880 1150 0 0 {name=Cw4 value=20f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3880 1120 0 1 {name=l307 lab=X2P}
-C {lab_pin.sym} 3880 1180 0 1 {name=l308 lab=AVSS}
-C {capa.sym} 4000 1150 0 0 {name=Cw5 value=20f m=1 device="wire load estimate"}
-C {lab_pin.sym} 4000 1120 0 1 {name=l309 lab=X2N}
-C {lab_pin.sym} 4000 1180 0 1 {name=l310 lab=AVSS}
-C {capa.sym} 4120 1150 0 0 {name=Cw6 value=5f m=1 device="wire load estimate"}
-C {lab_pin.sym} 4120 1120 0 1 {name=l311 lab=M10P}
-C {lab_pin.sym} 4120 1180 0 1 {name=l312 lab=AVSS}
-C {capa.sym} 4240 1150 0 0 {name=Cw7 value=5f m=1 device="wire load estimate"}
-C {lab_pin.sym} 4240 1120 0 1 {name=l313 lab=M10N}
-C {lab_pin.sym} 4240 1180 0 1 {name=l314 lab=AVSS}
-C {capa.sym} 3400 1300 0 0 {name=Cw8 value=5f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3400 1270 0 1 {name=l315 lab=M2P}
-C {lab_pin.sym} 3400 1330 0 1 {name=l316 lab=AVSS}
-C {capa.sym} 3520 1300 0 0 {name=Cw9 value=5f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3520 1270 0 1 {name=l317 lab=M2N}
-C {lab_pin.sym} 3520 1330 0 1 {name=l318 lab=AVSS}
-C {capa.sym} 3640 1300 0 0 {name=Cw10 value=5f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3640 1270 0 1 {name=l319 lab=IT10P}
-C {lab_pin.sym} 3640 1330 0 1 {name=l320 lab=AVSS}
-C {capa.sym} 3760 1300 0 0 {name=Cw11 value=5f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3760 1270 0 1 {name=l321 lab=IT10N}
-C {lab_pin.sym} 3760 1330 0 1 {name=l322 lab=AVSS}
-C {capa.sym} 3880 1300 0 0 {name=Cw12 value=5f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3880 1270 0 1 {name=l323 lab=IT20P}
-C {lab_pin.sym} 3880 1330 0 1 {name=l324 lab=AVSS}
-C {capa.sym} 4000 1300 0 0 {name=Cw13 value=5f m=1 device="wire load estimate"}
-C {lab_pin.sym} 4000 1270 0 1 {name=l325 lab=IT20N}
-C {lab_pin.sym} 4000 1330 0 1 {name=l326 lab=AVSS}
-C {capa.sym} 4120 1300 0 0 {name=Cw14 value=5f m=1 device="wire load estimate"}
-C {lab_pin.sym} 4120 1270 0 1 {name=l327 lab=IT21P}
-C {lab_pin.sym} 4120 1330 0 1 {name=l328 lab=AVSS}
-C {capa.sym} 4240 1300 0 0 {name=Cw15 value=5f m=1 device="wire load estimate"}
-C {lab_pin.sym} 4240 1270 0 1 {name=l329 lab=IT21N}
-C {lab_pin.sym} 4240 1330 0 1 {name=l330 lab=AVSS}
-C {capa.sym} 3400 1500 0 0 {name=Cwg0 value=2f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3400 1470 0 1 {name=l331 lab=G00P}
-C {lab_pin.sym} 3400 1530 0 1 {name=l332 lab=AVSS}
-C {capa.sym} 3520 1500 0 0 {name=Cwg1 value=2f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3520 1470 0 1 {name=l333 lab=G10BP}
-C {lab_pin.sym} 3520 1530 0 1 {name=l334 lab=AVSS}
-C {capa.sym} 3640 1500 0 0 {name=Cwg2 value=2f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3640 1470 0 1 {name=l335 lab=G10OP}
-C {lab_pin.sym} 3640 1530 0 1 {name=l336 lab=AVSS}
-C {capa.sym} 3760 1500 0 0 {name=Cwg3 value=2f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3760 1470 0 1 {name=l337 lab=G20BP}
-C {lab_pin.sym} 3760 1530 0 1 {name=l338 lab=AVSS}
-C {capa.sym} 3880 1500 0 0 {name=Cwg4 value=2f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3880 1470 0 1 {name=l339 lab=G20OP}
-C {lab_pin.sym} 3880 1530 0 1 {name=l340 lab=AVSS}
-C {capa.sym} 4000 1500 0 0 {name=Cwg5 value=2f m=1 device="wire load estimate"}
-C {lab_pin.sym} 4000 1470 0 1 {name=l341 lab=G21BP}
-C {lab_pin.sym} 4000 1530 0 1 {name=l342 lab=AVSS}
-C {capa.sym} 4120 1500 0 0 {name=Cwg6 value=2f m=1 device="wire load estimate"}
-C {lab_pin.sym} 4120 1470 0 1 {name=l343 lab=G21OP}
-C {lab_pin.sym} 4120 1530 0 1 {name=l344 lab=AVSS}
-C {capa.sym} 4240 1500 0 0 {name=Cwg7 value=2f m=1 device="wire load estimate"}
-C {lab_pin.sym} 4240 1470 0 1 {name=l345 lab=G00N}
-C {lab_pin.sym} 4240 1530 0 1 {name=l346 lab=AVSS}
-C {capa.sym} 3400 1650 0 0 {name=Cwg8 value=2f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3400 1620 0 1 {name=l347 lab=G10BN}
-C {lab_pin.sym} 3400 1680 0 1 {name=l348 lab=AVSS}
-C {capa.sym} 3520 1650 0 0 {name=Cwg9 value=2f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3520 1620 0 1 {name=l349 lab=G10ON}
-C {lab_pin.sym} 3520 1680 0 1 {name=l350 lab=AVSS}
-C {capa.sym} 3640 1650 0 0 {name=Cwg10 value=2f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3640 1620 0 1 {name=l351 lab=G20BN}
-C {lab_pin.sym} 3640 1680 0 1 {name=l352 lab=AVSS}
-C {capa.sym} 3760 1650 0 0 {name=Cwg11 value=2f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3760 1620 0 1 {name=l353 lab=G20ON}
-C {lab_pin.sym} 3760 1680 0 1 {name=l354 lab=AVSS}
-C {capa.sym} 3880 1650 0 0 {name=Cwg12 value=2f m=1 device="wire load estimate"}
-C {lab_pin.sym} 3880 1620 0 1 {name=l355 lab=G21BN}
-C {lab_pin.sym} 3880 1680 0 1 {name=l356 lab=AVSS}
-C {capa.sym} 4000 1650 0 0 {name=Cwg13 value=2f m=1 device="wire load estimate"}
-C {lab_pin.sym} 4000 1620 0 1 {name=l357 lab=G21ON}
-C {lab_pin.sym} 4000 1680 0 1 {name=l358 lab=AVSS}

@@ -37,7 +37,7 @@ iref_pos 0 iref_pos pwl(0 0 1u 0 1.005u 100n)
 rref_pos iref_pos 0 1g
 cref_pos iref_pos 0 1p
 
-xpos avdd_pos 0 inp_pos inn_pos iref_pos clk_pos en_pos rst_pos dout_pos hazlo_modulator
+xpos avdd_pos 0 inp_pos inn_pos iref_pos clk_pos en_pos rst_pos dout_pos ovl_pos hazlo_modulator
 xload_pos 0 dout_pos 0 0 dvdd dvdd qload_pos sky130_fd_sc_hd__dfxtp_1
 cdout_pos dout_pos 0 20f
 
@@ -59,18 +59,21 @@ iref_neg 0 iref_neg pwl(0 0 1u 0 1.005u 100n)
 rref_neg iref_neg 0 1g
 cref_neg iref_neg 0 1p
 
-xneg avdd_neg 0 inp_neg inn_neg iref_neg clk_neg en_neg rst_neg dout_neg hazlo_modulator
+xneg avdd_neg 0 inp_neg inn_neg iref_neg clk_neg en_neg rst_neg dout_neg ovl_neg hazlo_modulator
 xload_neg 0 dout_neg 0 0 dvdd dvdd qload_neg sky130_fd_sc_hd__dfxtp_1
 cdout_neg dout_neg 0 20f
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-.option method=gear klu
+* At the default reltol the solver now and then resolves the comparator's
+* regeneration the wrong way (once with 59 mV at its input), so the
+* modulator benches run ten times tighter.
+.option method=gear klu reltol=1e-4
 .control
 set num_threads=1
 set numdgt=12
-save v(clk_pos) v(dout_pos) v(dout_neg) i(vavdd_pos) v(avdd_pos)
+save v(clk_pos) v(dout_pos) v(dout_neg) v(xpos.q) v(xneg.q) i(vavdd_pos) v(avdd_pos)
 tran 100n 3.665m
 meas tran supply_pos avg i(vavdd_pos) from=2.665m to=3.665m
 meas tran vdd_pos avg v(avdd_pos) from=2.665m to=3.665m
@@ -78,7 +81,7 @@ let run_power_uw = 1e6 * vdd_pos * (100n - supply_pos)
 echo "run_power_uw = $&run_power_uw"
 set wr_singlescale
 set wr_vecnames
-wrdata stream.txt v(clk_pos) v(dout_pos) v(dout_neg)
+wrdata stream.txt v(clk_pos) v(dout_pos) v(dout_neg) v(xpos.q) v(xneg.q)
 .endc
 
 .end

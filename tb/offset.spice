@@ -41,36 +41,79 @@ cref iref 0 1p
 xbias avdd 0 en rst iref vs vbd vcd inp inn it10p it10n it20p it20n it21p it21n ic1 ic2 hazlo_bias
 xlf   avdd 0 clr tie tieb vs inp inn x1p x1n x2p x2n it10p it10n it20p it20n it21p it21n hazlo_loop_filter
 xcmfb avdd 0 clr vs x1p x1n x2p x2n ic1 ic2 hazlo_cmfb
-xdac  avdd 0 vbd vcd q qb inp inn hazlo_dac
+xdac  avdd 0 vbd vcd q qb dacp dacn hazlo_dac
+
+* DAC ammeters (bench only)
+vdacp dacp inp 0
+vdacn dacn inn 0
 
 * ------------------------------------------------------------------------------
 * Servo (bench only)
 * ------------------------------------------------------------------------------
-* Proportional plus integral on X1P - X1N, held at zero until the ties open.
-* The loop closes near 2 kHz, critically damped, so it settles well inside
-* each 450 us half.
-.param gp=0.56u gi=3.5m
+* Proportional plus integral on X1P - X1N, held at zero until the ties open,
+* closing near 6 kHz, critically damped. The nominal 100 nA is fed forward
+* with the DAC state, so the PI part only finds the small remainder, stays
+* linear and settles well inside each half.
+.param gp=1.68u gi=31.5m
 bint 0 integral i = v(x1p) - v(x1n)
 cint integral 0 1
 shold integral 0 tie 0 swhold
 .model swhold sw(vt={vdd/2} vh=0.01 ron=1 roff=1e15)
-bservo servo 0 v = -({gp}*(v(x1p) - v(x1n)) + {gi}*v(integral))
+bservo servo 0 v = 100n*(2*v(q)/{vdd} - 1) - ({gp}*(v(x1p) - v(x1n)) + {gi}*v(integral))
 bsp 0 inp i = 0.5*v(servo)
 bsn inn 0 i = 0.5*v(servo)
 
+* ------------------------------------------------------------------------------
+* Run and figures
+* ------------------------------------------------------------------------------
 .option method=gear klu
 .control
 set num_threads=1
-save v(servo) v(x1p) v(x1n)
+save v(servo) v(x1p) v(x1n) i(vdacp) i(vdacn)
 tran 100n 1.005m
-meas tran in_zero avg v(servo) from=404.9u to=504.9u
-meas tran in_one avg v(servo) from=905u to=1.005m
-let offset_na = 1e9 * (in_zero + in_one) / 2
+
+* A failed measure reads zero, so both windows must lie inside the run.
+let t_last = vecmax(time)
+if t_last lt 1.005m
+  echo "Error: the run stopped at $&t_last s, before the last window"
+  quit 1
+end
+
+* servo, each window in halves
+meas tran zero_early avg v(servo) from=404.9u to=454.9u
+meas tran zero_late  avg v(servo) from=454.9u to=504.9u
+meas tran one_early  avg v(servo) from=905u   to=955u
+meas tran one_late   avg v(servo) from=955u   to=1.005m
+
+* DAC current into the filter, on side minus off side
+meas tran zero_dacp avg i(vdacp) from=404.9u to=504.9u
+meas tran zero_dacn avg i(vdacn) from=404.9u to=504.9u
+meas tran one_dacp  avg i(vdacp) from=905u   to=1.005m
+meas tran one_dacn  avg i(vdacn) from=905u   to=1.005m
+
+* fail on an unsettled servo
+let zero_drift = 1e9 * abs(zero_late - zero_early)
+let one_drift  = 1e9 * abs(one_late - one_early)
+let servo_drift_na = (zero_drift gt one_drift) * zero_drift + (zero_drift le one_drift) * one_drift
+if servo_drift_na gt 0.05
+  echo "Error: the servo moved $&servo_drift_na nA between the halves of a window"
+  quit 1
+end
+
+let in_zero = (zero_early + zero_late) / 2
+let in_one  = (one_early + one_late) / 2
+let offset_na   = 1e9 * (in_zero + in_one) / 2
 let dac_zero_na = -1e9 * in_zero
-let dac_one_na = 1e9 * in_one
-echo "offset_na = $&offset_na"
-echo "dac_zero_na = $&dac_zero_na"
-echo "dac_one_na = $&dac_one_na"
+let dac_one_na  = 1e9 * in_one
+let dac_into_filter_zero_na = 1e9 * (zero_dacp - zero_dacn)
+let dac_into_filter_one_na  = 1e9 * (one_dacn - one_dacp)
+
+echo "offset_na               = $&offset_na"
+echo "dac_zero_na             = $&dac_zero_na"
+echo "dac_one_na              = $&dac_one_na"
+echo "dac_into_filter_zero_na = $&dac_into_filter_zero_na"
+echo "dac_into_filter_one_na  = $&dac_into_filter_one_na"
+echo "servo_drift_na          = $&servo_drift_na"
 .endc
 
 .end

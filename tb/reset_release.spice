@@ -40,7 +40,7 @@ iref_zero 0 iref_zero pwl(0 0 1u 0 1.005u 100n)
 rref_zero iref_zero 0 1g
 cref_zero iref_zero 0 1p
 
-xzero avdd_zero 0 inp_zero inn_zero iref_zero clk_zero en_zero rst_zero dout_zero hazlo_modulator
+xzero avdd_zero 0 inp_zero inn_zero iref_zero clk_zero en_zero rst_zero dout_zero ovl_zero hazlo_modulator
 xload_zero 0 dout_zero 0 0 dvdd dvdd qload_zero sky130_fd_sc_hd__dfxtp_1
 cdout_zero dout_zero 0 20f
 
@@ -62,7 +62,7 @@ iref_one 0 iref_one pwl(0 0 1u 0 1.005u 100n)
 rref_one iref_one 0 1g
 cref_one iref_one 0 1p
 
-xone avdd_one 0 inp_one inn_one iref_one clk_one en_one rst_one dout_one hazlo_modulator
+xone avdd_one 0 inp_one inn_one iref_one clk_one en_one rst_one dout_one ovl_one hazlo_modulator
 xload_one 0 dout_one 0 0 dvdd dvdd qload_one sky130_fd_sc_hd__dfxtp_1
 cdout_one dout_one 0 20f
 
@@ -74,11 +74,14 @@ sforce xone.xcmp.bit force_high rst_src 0 swforce
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-.option method=gear klu
+* At the default reltol the solver now and then resolves the comparator's
+* regeneration the wrong way (once with 59 mV at its input), so the
+* modulator benches run ten times tighter.
+.option method=gear klu reltol=1e-4
 .control
 set num_threads=1
 set numdgt=12
-save v(clk_zero) v(dout_zero) v(dout_one) v(inp_zero) v(inn_zero) v(inp_one) v(inn_one)
+save v(clk_zero) v(dout_zero) v(dout_one) v(xzero.q) v(xone.q) v(xzero.x1p) v(xzero.x1n) v(xzero.x2p) v(xzero.x2n) v(xone.x1p) v(xone.x1n) v(xone.x2p) v(xone.x2n) v(inp_zero) v(inn_zero) v(inp_one) v(inn_one)
 save v(xzero.xlf.g00p) v(xzero.xlf.g00n) v(xzero.xlf.g10bp) v(xzero.xlf.g10bn) v(xzero.xlf.g10op) v(xzero.xlf.g10on) v(xzero.xlf.g20bp) v(xzero.xlf.g20bn) v(xzero.xlf.g20op) v(xzero.xlf.g20on) v(xzero.xlf.g21bp) v(xzero.xlf.g21bn) v(xzero.xlf.g21op) v(xzero.xlf.g21on) v(xzero.xcmfb.gc1b) v(xzero.xcmfb.gc1p) v(xzero.xcmfb.gc1n) v(xzero.xcmfb.gc2b) v(xzero.xcmfb.gc2p) v(xzero.xcmfb.gc2n)
 save v(xone.xlf.g00p) v(xone.xlf.g00n) v(xone.xlf.g10bp) v(xone.xlf.g10bn) v(xone.xlf.g10op) v(xone.xlf.g10on) v(xone.xlf.g20bp) v(xone.xlf.g20bn) v(xone.xlf.g20op) v(xone.xlf.g20on) v(xone.xlf.g21bp) v(xone.xlf.g21bn) v(xone.xlf.g21op) v(xone.xlf.g21on) v(xone.xcmfb.gc1b) v(xone.xcmfb.gc1p) v(xone.xcmfb.gc1n) v(xone.xcmfb.gc2b) v(xone.xcmfb.gc2p) v(xone.xcmfb.gc2n)
 tran 100n 3.665m
@@ -126,9 +129,18 @@ meas tran release_one_gc1n_v find v(xone.xcmfb.gc1n) at=51u
 meas tran release_one_gc2b_v find v(xone.xcmfb.gc2b) at=51u
 meas tran release_one_gc2p_v find v(xone.xcmfb.gc2p) at=51u
 meas tran release_one_gc2n_v find v(xone.xcmfb.gc2n) at=51u
+* states at the end of RST
+meas tran release_zero_x1p_v find v(xzero.x1p) at=51u
+meas tran release_zero_x1n_v find v(xzero.x1n) at=51u
+meas tran release_zero_x2p_v find v(xzero.x2p) at=51u
+meas tran release_zero_x2n_v find v(xzero.x2n) at=51u
+meas tran release_one_x1p_v find v(xone.x1p) at=51u
+meas tran release_one_x1n_v find v(xone.x1n) at=51u
+meas tran release_one_x2p_v find v(xone.x2p) at=51u
+meas tran release_one_x2n_v find v(xone.x2n) at=51u
 set wr_singlescale
 set wr_vecnames
-wrdata stream.txt v(clk_zero) v(dout_zero) v(dout_one)
+wrdata stream.txt v(clk_zero) v(dout_zero) v(dout_one) v(xzero.q) v(xone.q)
 .endc
 
 .end

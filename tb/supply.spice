@@ -31,14 +31,18 @@ iref 0 iref pwl(0 0 1u 0 1.005u 100n 601u 100n 601.005u 0)
 rref iref 0 1g
 cref iref 0 1p
 
-xdut avdd 0 inp inn iref clk en rst dout hazlo_modulator
+xdut avdd 0 inp inn iref clk en rst dout ovl hazlo_modulator
 xload 0 dout 0 0 dvdd dvdd qload sky130_fd_sc_hd__dfxtp_1
 cdout dout 0 20f
 
-.option method=gear klu
+* At the default reltol the solver now and then resolves the comparator's
+* regeneration the wrong way (once with 59 mV at its input), so the
+* modulator benches run ten times tighter.
+.option method=gear klu reltol=1e-4
 .control
 set num_threads=1
-save i(vavdd) v(avdd)
+set numdgt=12
+save i(vavdd) v(avdd) v(clk) v(dout) v(xdut.q)
 tran 100n 901u
 meas tran supply_on avg i(vavdd) from=401u to=601u
 meas tran supply_off avg i(vavdd) from=801u to=901u
@@ -47,6 +51,9 @@ let power_uw = 1e6 * vdd_avg * (100n - supply_on)
 let pd_current_na = -1e9 * supply_off
 echo "power_uw = $&power_uw"
 echo "pd_current_na = $&pd_current_na"
+set wr_singlescale
+set wr_vecnames
+wrdata stream.txt v(clk) v(dout) v(xdut.q)
 .endc
 
 .end

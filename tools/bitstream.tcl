@@ -144,12 +144,50 @@ proc bitstream::sample {wave clock dout vdd enable count} {
     return $samples
 }
 
+# Logic level of a column at a time, or an error between the levels
+proc bitstream::level {times values index time vdd name} {
+    set level [interpolate $times $values $index $time]
+    if {$level < 0.2 * $vdd} {
+        return 0
+    } elseif {$level > 0.8 * $vdd} {
+        return 1
+    }
+    error [format "%s is %.4g V at %.9g s, between the logic levels" $name $level $time]
+}
+
+# Every sampled bit must equal DOUT at delay after the rising edge before it
+# and Q at the sampling edge, so that a latch that flipped within the period
+# is caught.
+proc bitstream::check_latches {wave clock dout q vdd samples delay} {
+    set times  [column $wave time]
+    set douts  [column $wave $dout]
+    set qs     [column $wave $q]
+    set rises  [crossings $times [column $wave $clock] [expr {$vdd / 2.0}] rise]
+    set period [expr {[lindex $rises 1 0] - [lindex $rises 0 0]}]
+    foreach sample $samples {
+        lassign $sample time y
+        set bit [expr {$y > 0}]
+        set previous [lsearch -index 0 -real -bisect $rises $time]
+        if {$previous < 0 || $time - [lindex $rises $previous 0] > $period} {
+            error [format "no rising edge of %s in the period before %.9g s" $clock $time]
+        }
+        set early [expr {[lindex $rises $previous 0] + $delay}]
+        set index [lsearch -real -bisect $times $early]
+        if {[level $times $douts $index $early $vdd $dout] != $bit} {
+            error [format "%s at %.9g s differs from %s at %.9g s" $dout $time $dout $early]
+        }
+        set index [lsearch -real -bisect $times $time]
+        if {[level $times $qs $index $time $vdd $q] != $bit} {
+            error [format "%s at %.9g s differs from %s" $q $time $dout]
+        }
+    }
+}
+
 # Triangular weights w_j = min(j + 1, 256 - j), j = 0..255, over the last 256
-# of the 366 periods (periods 110 to 365).
+# periods of the record (periods 110 to 365 of the usual 366).
 proc bitstream::density {ys} {
-    variable periods
     variable window
-    set first [expr {$periods - $window}]
+    set first [expr {[llength $ys] - $window}]
     set sum 0
     set total 0
     for {set j 0} {$j < $window} {incr j} {
@@ -160,8 +198,8 @@ proc bitstream::density {ys} {
     return [expr {double($sum) / $total}]
 }
 
-# Time of the falling edge that samples the last bit of the earliest 64-period
-# window from which on every running mean stays in the band
+# Index of the falling edge that samples the last bit of the earliest
+# 64-period window from which on every running mean stays in the band
 proc bitstream::wakeup {samples density} {
     variable running
     variable band
@@ -182,7 +220,19 @@ proc bitstream::wakeup {samples density} {
         error [format "no wake-up: the last %d-period mean is more than %g from the density %.4f" \
             $running $band $density]
     }
-    return [lindex $samples $settled 0]
+    return $settled
+}
+
+# Largest distance of a 64-period running mean from the density, over the
+# windows that end after the one that ends at index settled
+proc bitstream::spread {ys density settled} {
+    variable running
+    set largest 0.0
+    for {set k [expr {$settled + 1}]} {$k < [llength $ys]} {incr k} {
+        set sum [::tcl::mathop::+ {*}[lrange $ys $k-[expr {$running - 1}] $k]]
+        set largest [expr {max($largest, abs(double($sum) / $running - $density))}]
+    }
+    return $largest
 }
 
 # ------------------------------------------------------------------------------
@@ -234,34 +284,69 @@ proc bitstream::default_vdd {} {
 # Samples and density of one DOUT column, as the command line options give them
 proc bitstream::stream {wave options column} {
     variable periods
+    set count [dict get $options -periods]
+    if {$count == 0} {
+        set count $periods
+    }
     set samples [sample $wave [dict get $options -clock] $column \
-        [dict get $options -vdd] [dict get $options -enable] $periods]
+        [dict get $options -vdd] [dict get $options -enable] $count]
     return [list $samples [density [lmap sample $samples {lindex $sample 1}]]]
 }
 
 proc bitstream::main {arguments} {
     if {[llength $arguments] == 0} {
         error "usage: bitstream.tcl FILE -dout COLUMN -ideal Y -enable SECONDS\
-            ?-clock COLUMN? ?-vdd VOLTS? ?-wakeup? ?-reference COLUMN?"
+            ?-clock COLUMN? ?-vdd VOLTS? ?-wakeup? ?-reference COLUMN? ?-q COLUMN?\
+            ?-q_reference COLUMN? ?-periods N?"
     }
     set options [options [lrange $arguments 1 end] \
-        [list -dout {} -ideal {} -enable {} -clock v(clk) -vdd [default_vdd] -reference none] \
-        {-wakeup} {-ideal -enable -vdd}]
+        [list -dout {} -ideal {} -enable {} -clock v(clk) -vdd [default_vdd] -reference none \
+            -q none -q_reference none -periods 0] \
+        {-wakeup} {-enable -vdd -periods}]
 
     set wave [read_wave [lindex $arguments 0]]
+
+    # a burst too short for a density: only its latches are checked
+    if {[dict get $options -ideal] eq "check"} {
+        if {[dict get $options -q] eq "none"} {
+            error "-ideal check needs -q"
+        }
+        set samples [sample $wave [dict get $options -clock] [dict get $options -dout] \
+            [dict get $options -vdd] [dict get $options -enable] [dict get $options -periods]]
+        latches $wave $options [dict get $options -dout] [dict get $options -q] $samples
+        puts [format "checked_periods = %d" [llength $samples]]
+        return
+    }
+    if {![is_number [dict get $options -ideal]]} {
+        error "-ideal is not a number: [dict get $options -ideal]"
+    }
+
     lassign [stream $wave $options [dict get $options -dout]] samples density
+    latches $wave $options [dict get $options -dout] [dict get $options -q] $samples
     puts [format "density_error_pct = %.4f" [expr {100.0 * ($density - [dict get $options -ideal])}]]
 
     # a second stream of the same run, against which the density is compared
     set reference [dict get $options -reference]
     if {$reference ne "none"} {
-        set other [lindex [stream $wave $options $reference] 1]
+        lassign [stream $wave $options $reference] other_samples other
+        latches $wave $options $reference [dict get $options -q_reference] $other_samples
         puts [format "density_delta_pct = %.4f" [expr {100.0 * ($density - $other)}]]
     }
 
     if {[dict get $options -wakeup]} {
-        set time [wakeup $samples $density]
+        set settled [wakeup $samples $density]
+        set time [lindex $samples $settled 0]
         puts [format "wakeup_ms = %.4f" [expr {1e3 * ($time - [dict get $options -enable])}]]
+        set ys [lmap sample $samples {lindex $sample 1}]
+        puts [format "spread = %.4f" [spread $ys $density $settled]]
+    }
+}
+
+# DOUT 0.5 us after each rising edge, well after t_d, and Q at the sampling
+# edge must both agree with the sampled bit
+proc bitstream::latches {wave options dout q samples} {
+    if {$q ne "none"} {
+        check_latches $wave [dict get $options -clock] $dout $q [dict get $options -vdd] $samples 0.5e-6
     }
 }
 

@@ -1,0 +1,173 @@
+# ------------------------------------------------------------------------------
+# qfg_parasitics.tcl   Extracted capacitance of each QFG gate
+# ------------------------------------------------------------------------------
+
+namespace eval qfg_parasitics {
+    # typical cap_mim_m3_1 model: area and perimeter terms
+    variable area_ff      2.0
+    variable perimeter_ff 0.19
+    variable gates        {g00 g10b g10o g20b g20o g21b g21o}
+}
+
+proc qfg_parasitics::value {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set text [string tolower $text]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*$} $text -> number scale]} {
+        error "not a number: $text"
+    }
+    if {$scale eq {}} {
+        return [expr {double($number)}]
+    }
+    return [expr {$number * [dict get $scales $scale]}]
+}
+
+# A piece of a net with wire resistance (NET__piece) is the net itself.
+proc qfg_parasitics::net {name} {
+    regsub {__.*$} [string tolower $name] {} name
+    return $name
+}
+
+# The subcircuit's MIM units {top bottom fF} and wiring capacitors {a b fF}
+proc qfg_parasitics::read_netlist {path cell} {
+    if {![file isfile $path]} {
+        error "no such file: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # cards, continuation lines joined
+    set cards {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $cards] > 0} {
+            lset cards end 1 "[lindex $cards end 1] $rest"
+        } elseif {![regexp {^\s*(\*|$)} $line]} {
+            lappend cards [list $number $line]
+        }
+    }
+
+    set inside 0
+    set found 0
+    set units {}
+    set wires {}
+    foreach card $cards {
+        lassign $card number line
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {$cell eq {} || [string equal -nocase [lindex $words 1] $cell]}]
+            incr found $inside
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[catch {
+            if {[string match c* $first]} {
+                if {[llength $words] < 4} {
+                    error "a capacitor needs two nodes and a value"
+                }
+                lappend wires [list [net [lindex $words 1]] [net [lindex $words 2]] \
+                    [expr {1e15 * [value [lindex $words 3]]}]]
+            } elseif {[string match x* $first] && [regexp -nocase {cap_mim_m3_1} $line]} {
+                set size [dict create]
+                foreach word [lrange $words 3 end] {
+                    if {[regexp {^([A-Za-z]+)=(\S+)$} $word -> key text]} {
+                        dict set size [string tolower $key] $text
+                    }
+                }
+                foreach key {w l} {
+                    if {![dict exists $size $key]} {
+                        error "a MIM unit needs w and l"
+                    }
+                }
+                set w [value [dict get $size w]]
+                set l [value [dict get $size l]]
+                variable area_ff
+                variable perimeter_ff
+                lappend units [list [net [lindex $words 1]] [net [lindex $words 2]] \
+                    [expr {$area_ff * $w * $l + $perimeter_ff * 2 * ($w + $l)}]]
+            }
+        } message]} {
+            error "line $number: $message: $line"
+        }
+    }
+    if {$found == 0} {
+        error "no subcircuit [expr {$cell eq {} ? {} : "$cell "}]in $path"
+    }
+    return [list $units $wires]
+}
+
+# {c_in extra inputs} of one gate net, in fF: the mean of its two inputs,
+# all wiring capacitance on it, and the part of that on its input nets
+proc qfg_parasitics::gate {gate units wires} {
+    set inputs [dict create]
+    foreach unit $units {
+        lassign $unit top bottom farads
+        if {$bottom eq $gate} {
+            set sum [expr {[dict exists $inputs $top] ? [dict get $inputs $top] : 0.0}]
+            dict set inputs $top [expr {$sum + $farads}]
+        }
+    }
+    if {[dict size $inputs] != 2} {
+        error "gate $gate has [dict size $inputs] MIM input nets, expected 2"
+    }
+    set extra 0.0
+    set on_inputs 0.0
+    foreach wire $wires {
+        lassign $wire a b farads
+        if {$a eq $gate && $b ne $gate} {
+            set other $b
+        } elseif {$b eq $gate && $a ne $gate} {
+            set other $a
+        } else {
+            continue
+        }
+        set extra [expr {$extra + $farads}]
+        if {[dict exists $inputs $other]} {
+            set on_inputs [expr {$on_inputs + $farads}]
+        }
+    }
+    set c_in [expr {([::tcl::mathop::+ {*}[dict values $inputs]]) / 2.0}]
+    return [list $c_in $extra $on_inputs]
+}
+
+proc qfg_parasitics::main {arguments} {
+    variable gates
+    if {[llength $arguments] == 0 || [llength $arguments] % 2 == 0} {
+        error "usage: qfg_parasitics.tcl NETLIST ?-cell NAME? ?-gates {g00 g10b ...}?"
+    }
+    set options [dict create -cell {} -gates $gates]
+    foreach {key text} [lrange $arguments 1 end] {
+        if {![dict exists $options $key]} {
+            error "unknown option $key"
+        }
+        dict set options $key $text
+    }
+    lassign [read_netlist [lindex $arguments 0] [dict get $options -cell]] units wires
+
+    foreach stem [dict get $options -gates] {
+        set stem [string tolower $stem]
+        foreach half {p n} {
+            lassign [gate $stem$half $units $wires] c_in extra on_inputs
+            puts [format "%s%s_c_in_ff = %.4f" $stem $half $c_in]
+            puts [format "%s%s_extra_ff = %.4f" $stem $half $extra]
+            puts [format "%s%s_on_inputs_ff = %.4f" $stem $half $on_inputs]
+            set $half $extra
+        }
+        puts [format "%s_extra_pn_ff = %.4f" $stem [expr {$p - $n}]]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {qfg_parasitics::main $argv} message]} {
+        puts stderr "qfg_parasitics: $message"
+        exit 1
+    }
+}
