@@ -8,7 +8,7 @@ CELLS    := hazlo_loop_filter hazlo_cmfb hazlo_comparator hazlo_dac hazlo_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist main test test-tools test-overload signoff clean sine range margin
+.PHONY: all netlist main test test-tools signoff clean sine range margin crossings
 .NOTPARALLEL:
 
 all: main
@@ -17,7 +17,7 @@ all: main
 # Netlists
 # ------------------------------------------------------------------------------
 
-netlist: $(NETLISTS) build/netlist/hazlo_overload.spice
+netlist: $(NETLISTS)
 
 # xschem fails now and then without its own folder in HOME
 build/netlist/%.spice: cells/%.sch
@@ -26,21 +26,6 @@ build/netlist/%.spice: cells/%.sch
 	    --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
-
-# ------------------------------------------------------------------------------
-# Overload detector: Yosys to the kit's cells, then SPICE
-# ------------------------------------------------------------------------------
-
-SC_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
-build/synth/hazlo_overload.v: rtl/hazlo_overload.sv rtl/synth_overload.tcl
-	@mkdir -p $(@D)
-	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/synth/hazlo_overload.log -c rtl/synth_overload.tcl
-
-build/netlist/hazlo_overload.spice: build/synth/hazlo_overload.v rtl/gate_spice.tcl
-	@mkdir -p $(@D)
-	tclsh rtl/gate_spice.tcl $< $(SC_SPICE) $@ \
-	    AVDD+ AVSS- CLK=clk EN=en RST=rst DOUT=dout RSTI=rst_int OVL=ovl
 
 # ------------------------------------------------------------------------------
 # Layout of the loop filter and its picture
@@ -98,28 +83,44 @@ margin: netlist
 	$(LONG) wakeup_margin --corner typical,slow,fast -j 3 --out build/long/margin
 	$(LONG) dc_long --corner typical -j 1 --out build/long/dc_long
 
+# Each block's shortest testbench at the crossings of the ranges, schematic
+crossings: netlist
+	signoff sim tb/crossings.toml comparator dac bias_steps cmfb_step lag overload supply \
+	    --corner fast_low_supply,slow_low_rc,fast_high_rc --schematic -j 3 --out build/long/crossings
+
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
-test: test-tools test-overload signoff
+test: test-tools signoff
 
 test-tools:
 	tclsh tests/tools.tcl
 	tclsh tests/qfg_parasitics.tcl
 
-test-overload: rtl/hazlo_overload.sv tests/overload_tb.sv
-	@mkdir -p build/sim
-	iverilog -g2012 -Wall -Wno-timescale -o build/sim/overload_tb.vvp tests/overload_tb.sv rtl/hazlo_overload.sv
-	vvp -n build/sim/overload_tb.vvp
+# Both configurations run at once, each on its share of the 8 cores, and
+# each prints its log when done.
+JOBS_hazlo             := 6
+JOBS_hazlo_loop_filter := 3
+export JOBS_hazlo JOBS_hazlo_loop_filter
 
 signoff: netlist layout
-	@for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    jobs=$$(printenv JOBS_$$name || echo 4); \
+	    signoff run -j $$jobs $$config > build/logs/signoff_$$name.log 2>&1 & \
+	    pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+	    wait $${entry%%:*} || status=1; \
+	    echo "== signoff run signoff/$${entry#*:}.toml"; \
+	    cat build/logs/signoff_$${entry#*:}.log; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -17,7 +17,9 @@ C {iopin.sym} -400 180 0 0 {name=p7 lab=X2P}
 C {iopin.sym} -400 210 0 0 {name=p8 lab=X2N}
 C {ipin.sym} -400 240 0 0 {name=p9 lab=IC1}
 C {ipin.sym} -400 270 0 0 {name=p10 lab=IC2}
-T {State 1: the product I1P I1N sets the common mode} 0 -80 0 0 0.3 0.3 {}
+T {State 1: the product I1P I1N sets the common mode.
+Each reset switch has its body on the node it shorts to, so that
+its junction, and ngspice's gmin across it, sees almost no voltage} 0 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MC1B L=5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -40,7 +42,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 160 220 0 1 {name=l19 lab=GC1B}
 C {lab_pin.sym} 160 280 0 1 {name=l20 lab=IC1}
 C {lab_pin.sym} 120 250 0 0 {name=l21 lab=CLR}
-C {lab_pin.sym} 160 250 0 1 {name=l22 lab=AVSS}
+C {lab_pin.sym} 160 250 0 1 {name=l22 lab=IC1}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MC1P L=5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -64,7 +66,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 160 520 0 1 {name=l31 lab=GC1P}
 C {lab_pin.sym} 160 580 0 1 {name=l32 lab=IC1}
 C {lab_pin.sym} 120 550 0 0 {name=l33 lab=CLR}
-C {lab_pin.sym} 160 550 0 1 {name=l34 lab=AVSS}
+C {lab_pin.sym} 160 550 0 1 {name=l34 lab=IC1}
 C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MC1N L=5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -87,7 +89,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 160 820 0 1 {name=l43 lab=GC1N}
 C {lab_pin.sym} 160 880 0 1 {name=l44 lab=IC1}
 C {lab_pin.sym} 120 850 0 0 {name=l45 lab=CLR}
-C {lab_pin.sym} 160 850 0 1 {name=l46 lab=AVSS}
+C {lab_pin.sym} 160 850 0 1 {name=l46 lab=IC1}
 T {State 2} 900 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MC2B L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -111,7 +113,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1060 220 0 1 {name=l55 lab=GC2B}
 C {lab_pin.sym} 1060 280 0 1 {name=l56 lab=IC2}
 C {lab_pin.sym} 1020 250 0 0 {name=l57 lab=CLR}
-C {lab_pin.sym} 1060 250 0 1 {name=l58 lab=AVSS}
+C {lab_pin.sym} 1060 250 0 1 {name=l58 lab=IC2}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=MC2P L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -133,7 +135,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1060 520 0 1 {name=l67 lab=GC2P}
 C {lab_pin.sym} 1060 580 0 1 {name=l68 lab=IC2}
 C {lab_pin.sym} 1020 550 0 0 {name=l69 lab=CLR}
-C {lab_pin.sym} 1060 550 0 1 {name=l70 lab=AVSS}
+C {lab_pin.sym} 1060 550 0 1 {name=l70 lab=IC2}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 700 0 0 {name=MC2N L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -155,7 +157,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1060 820 0 1 {name=l79 lab=GC2N}
 C {lab_pin.sym} 1060 880 0 1 {name=l80 lab=IC2}
 C {lab_pin.sym} 1020 850 0 0 {name=l81 lab=CLR}
-C {lab_pin.sym} 1060 850 0 1 {name=l82 lab=AVSS}
+C {lab_pin.sym} 1060 850 0 1 {name=l82 lab=IC2}
 T {Estimated wire loads, to be replaced by extraction} 1800 0 0 0 0.25 0.25 {}
 C {capa.sym} 1800 150 0 0 {name=Cw0 value=5f m=1 device="wire load estimate"}
 C {lab_pin.sym} 1800 120 0 1 {name=l83 lab=IC1}

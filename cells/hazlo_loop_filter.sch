@@ -42,6 +42,8 @@ C {lab_pin.sym} 40 70 0 1 {name=l24 lab=G00P}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 160 0 0 {name=C00PB model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 130 0 1 {name=l25 lab=AVSS}
 C {lab_pin.sym} 40 190 0 1 {name=l26 lab=G00P}
+T {reset switch: its body sits on the node it shorts to, so its junction,
+and the conductance ngspice puts across it, sees almost no voltage (drift)} -300 300 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 250 0 0 {name=MS00P L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -49,7 +51,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 160 220 0 1 {name=l27 lab=G00P}
 C {lab_pin.sym} 160 280 0 1 {name=l28 lab=INP}
 C {lab_pin.sym} 120 250 0 0 {name=l29 lab=CLR}
-C {lab_pin.sym} 160 250 0 1 {name=l30 lab=AVSS}
+C {lab_pin.sym} 160 250 0 1 {name=l30 lab=INP}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M10BP L=5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -72,7 +74,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 160 520 0 1 {name=l39 lab=G10BP}
 C {lab_pin.sym} 160 580 0 1 {name=l40 lab=IT10P}
 C {lab_pin.sym} 120 550 0 0 {name=l41 lab=CLR}
-C {lab_pin.sym} 160 550 0 1 {name=l42 lab=AVSS}
+C {lab_pin.sym} 160 550 0 1 {name=l42 lab=IT10P}
 C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M10OP L=5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -95,7 +97,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 160 820 0 1 {name=l51 lab=G10OP}
 C {lab_pin.sym} 160 880 0 1 {name=l52 lab=IT10P}
 C {lab_pin.sym} 120 850 0 0 {name=l53 lab=CLR}
-C {lab_pin.sym} 160 850 0 1 {name=l54 lab=AVSS}
+C {lab_pin.sym} 160 850 0 1 {name=l54 lab=IT10P}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M20BP L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -105,10 +107,12 @@ C {lab_pin.sym} 220 1030 0 1 {name=l56 lab=AVSS}
 C {lab_pin.sym} 180 1000 0 0 {name=l57 lab=G20BP}
 C {lab_pin.sym} 220 1000 0 1 {name=l58 lab=AVSS}
 T {G20 bias side: second stage, small unit} 310 990 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 940 0 0 {name=C20BPA model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+T {second-stage inputs are 8.8 um, not 8.3: with the wiring of the drawn
+arrays their w then equals the first stage's (doc/qfg_coupling.rst)} -300 940 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 940 0 0 {name=C20BPA model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 910 0 1 {name=l59 lab=X2P}
 C {lab_pin.sym} 40 970 0 1 {name=l60 lab=G20BP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1060 0 0 {name=C20BPB model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1060 0 0 {name=C20BPB model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 1030 0 1 {name=l61 lab=IT20P}
 C {lab_pin.sym} 40 1090 0 1 {name=l62 lab=G20BP}
 C {sky130_fd_pr/nfet_01v8.sym} 140 1150 0 0 {name=MS20BP L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -118,7 +122,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 160 1120 0 1 {name=l63 lab=G20BP}
 C {lab_pin.sym} 160 1180 0 1 {name=l64 lab=IT20P}
 C {lab_pin.sym} 120 1150 0 0 {name=l65 lab=CLR}
-C {lab_pin.sym} 160 1150 0 1 {name=l66 lab=AVSS}
+C {lab_pin.sym} 160 1150 0 1 {name=l66 lab=IT20P}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1300 0 0 {name=M20OP L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -128,10 +132,10 @@ C {lab_pin.sym} 220 1330 0 1 {name=l68 lab=AVSS}
 C {lab_pin.sym} 180 1300 0 0 {name=l69 lab=G20OP}
 C {lab_pin.sym} 220 1300 0 1 {name=l70 lab=AVSS}
 T {G20 output: small to keep the input node fast} 310 1290 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1240 0 0 {name=C20OPA model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1240 0 0 {name=C20OPA model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 1210 0 1 {name=l71 lab=INP}
 C {lab_pin.sym} 40 1270 0 1 {name=l72 lab=G20OP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1360 0 0 {name=C20OPB model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1360 0 0 {name=C20OPB model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 1330 0 1 {name=l73 lab=IT20P}
 C {lab_pin.sym} 40 1390 0 1 {name=l74 lab=G20OP}
 C {sky130_fd_pr/nfet_01v8.sym} 140 1450 0 0 {name=MS20OP L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -141,7 +145,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 160 1420 0 1 {name=l75 lab=G20OP}
 C {lab_pin.sym} 160 1480 0 1 {name=l76 lab=IT20P}
 C {lab_pin.sym} 120 1450 0 0 {name=l77 lab=CLR}
-C {lab_pin.sym} 160 1450 0 1 {name=l78 lab=AVSS}
+C {lab_pin.sym} 160 1450 0 1 {name=l78 lab=IT20P}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=M21BP L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -151,10 +155,10 @@ C {lab_pin.sym} 220 1630 0 1 {name=l80 lab=AVSS}
 C {lab_pin.sym} 180 1600 0 0 {name=l81 lab=G21BP}
 C {lab_pin.sym} 220 1600 0 1 {name=l82 lab=AVSS}
 T {G21 bias side} 310 1590 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1540 0 0 {name=C21BPA model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1540 0 0 {name=C21BPA model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 1510 0 1 {name=l83 lab=X2P}
 C {lab_pin.sym} 40 1570 0 1 {name=l84 lab=G21BP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1660 0 0 {name=C21BPB model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1660 0 0 {name=C21BPB model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 1630 0 1 {name=l85 lab=IT21P}
 C {lab_pin.sym} 40 1690 0 1 {name=l86 lab=G21BP}
 C {sky130_fd_pr/nfet_01v8.sym} 140 1750 0 0 {name=MS21BP L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -164,7 +168,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 160 1720 0 1 {name=l87 lab=G21BP}
 C {lab_pin.sym} 160 1780 0 1 {name=l88 lab=IT21P}
 C {lab_pin.sym} 120 1750 0 0 {name=l89 lab=CLR}
-C {lab_pin.sym} 160 1750 0 1 {name=l90 lab=AVSS}
+C {lab_pin.sym} 160 1750 0 1 {name=l90 lab=IT21P}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1900 0 0 {name=M21OP L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -174,10 +178,10 @@ C {lab_pin.sym} 220 1930 0 1 {name=l92 lab=AVSS}
 C {lab_pin.sym} 180 1900 0 0 {name=l93 lab=G21OP}
 C {lab_pin.sym} 220 1900 0 1 {name=l94 lab=AVSS}
 T {G21 output} 310 1890 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1840 0 0 {name=C21OPA model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1840 0 0 {name=C21OPA model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 1810 0 1 {name=l95 lab=X1P}
 C {lab_pin.sym} 40 1870 0 1 {name=l96 lab=G21OP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1960 0 0 {name=C21OPB model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1960 0 0 {name=C21OPB model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 1930 0 1 {name=l97 lab=IT21P}
 C {lab_pin.sym} 40 1990 0 1 {name=l98 lab=G21OP}
 C {sky130_fd_pr/nfet_01v8.sym} 140 2050 0 0 {name=MS21OP L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -187,7 +191,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 160 2020 0 1 {name=l99 lab=G21OP}
 C {lab_pin.sym} 160 2080 0 1 {name=l100 lab=IT21P}
 C {lab_pin.sym} 120 2050 0 0 {name=l101 lab=CLR}
-C {lab_pin.sym} 160 2050 0 1 {name=l102 lab=AVSS}
+C {lab_pin.sym} 160 2050 0 1 {name=l102 lab=IT21P}
 C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MP10DP0 L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -308,7 +312,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1760 220 0 1 {name=l155 lab=G00N}
 C {lab_pin.sym} 1760 280 0 1 {name=l156 lab=INN}
 C {lab_pin.sym} 1720 250 0 0 {name=l157 lab=CLR}
-C {lab_pin.sym} 1760 250 0 1 {name=l158 lab=AVSS}
+C {lab_pin.sym} 1760 250 0 1 {name=l158 lab=INN}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M10BN L=5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -331,7 +335,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1760 520 0 1 {name=l167 lab=G10BN}
 C {lab_pin.sym} 1760 580 0 1 {name=l168 lab=IT10N}
 C {lab_pin.sym} 1720 550 0 0 {name=l169 lab=CLR}
-C {lab_pin.sym} 1760 550 0 1 {name=l170 lab=AVSS}
+C {lab_pin.sym} 1760 550 0 1 {name=l170 lab=IT10N}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 700 0 0 {name=M10ON L=5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -354,7 +358,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1760 820 0 1 {name=l179 lab=G10ON}
 C {lab_pin.sym} 1760 880 0 1 {name=l180 lab=IT10N}
 C {lab_pin.sym} 1720 850 0 0 {name=l181 lab=CLR}
-C {lab_pin.sym} 1760 850 0 1 {name=l182 lab=AVSS}
+C {lab_pin.sym} 1760 850 0 1 {name=l182 lab=IT10N}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=M20BN L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -364,10 +368,10 @@ C {lab_pin.sym} 1820 1030 0 1 {name=l184 lab=AVSS}
 C {lab_pin.sym} 1780 1000 0 0 {name=l185 lab=G20BN}
 C {lab_pin.sym} 1820 1000 0 1 {name=l186 lab=AVSS}
 T {G20 bias side: second stage, small unit} 1910 990 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 940 0 0 {name=C20BNA model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 940 0 0 {name=C20BNA model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1640 910 0 1 {name=l187 lab=X2N}
 C {lab_pin.sym} 1640 970 0 1 {name=l188 lab=G20BN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1060 0 0 {name=C20BNB model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1060 0 0 {name=C20BNB model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1640 1030 0 1 {name=l189 lab=IT20N}
 C {lab_pin.sym} 1640 1090 0 1 {name=l190 lab=G20BN}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 1150 0 0 {name=MS20BN L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -377,7 +381,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1760 1120 0 1 {name=l191 lab=G20BN}
 C {lab_pin.sym} 1760 1180 0 1 {name=l192 lab=IT20N}
 C {lab_pin.sym} 1720 1150 0 0 {name=l193 lab=CLR}
-C {lab_pin.sym} 1760 1150 0 1 {name=l194 lab=AVSS}
+C {lab_pin.sym} 1760 1150 0 1 {name=l194 lab=IT20N}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1300 0 0 {name=M20ON L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -387,10 +391,10 @@ C {lab_pin.sym} 1820 1330 0 1 {name=l196 lab=AVSS}
 C {lab_pin.sym} 1780 1300 0 0 {name=l197 lab=G20ON}
 C {lab_pin.sym} 1820 1300 0 1 {name=l198 lab=AVSS}
 T {G20 output: small to keep the input node fast} 1910 1290 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1240 0 0 {name=C20ONA model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1240 0 0 {name=C20ONA model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1640 1210 0 1 {name=l199 lab=INN}
 C {lab_pin.sym} 1640 1270 0 1 {name=l200 lab=G20ON}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1360 0 0 {name=C20ONB model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1360 0 0 {name=C20ONB model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1640 1330 0 1 {name=l201 lab=IT20N}
 C {lab_pin.sym} 1640 1390 0 1 {name=l202 lab=G20ON}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 1450 0 0 {name=MS20ON L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -400,7 +404,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1760 1420 0 1 {name=l203 lab=G20ON}
 C {lab_pin.sym} 1760 1480 0 1 {name=l204 lab=IT20N}
 C {lab_pin.sym} 1720 1450 0 0 {name=l205 lab=CLR}
-C {lab_pin.sym} 1760 1450 0 1 {name=l206 lab=AVSS}
+C {lab_pin.sym} 1760 1450 0 1 {name=l206 lab=IT20N}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1600 0 0 {name=M21BN L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -410,10 +414,10 @@ C {lab_pin.sym} 1820 1630 0 1 {name=l208 lab=AVSS}
 C {lab_pin.sym} 1780 1600 0 0 {name=l209 lab=G21BN}
 C {lab_pin.sym} 1820 1600 0 1 {name=l210 lab=AVSS}
 T {G21 bias side} 1910 1590 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1540 0 0 {name=C21BNA model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1540 0 0 {name=C21BNA model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1640 1510 0 1 {name=l211 lab=X2N}
 C {lab_pin.sym} 1640 1570 0 1 {name=l212 lab=G21BN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1660 0 0 {name=C21BNB model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1660 0 0 {name=C21BNB model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1640 1630 0 1 {name=l213 lab=IT21N}
 C {lab_pin.sym} 1640 1690 0 1 {name=l214 lab=G21BN}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 1750 0 0 {name=MS21BN L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -423,7 +427,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1760 1720 0 1 {name=l215 lab=G21BN}
 C {lab_pin.sym} 1760 1780 0 1 {name=l216 lab=IT21N}
 C {lab_pin.sym} 1720 1750 0 0 {name=l217 lab=CLR}
-C {lab_pin.sym} 1760 1750 0 1 {name=l218 lab=AVSS}
+C {lab_pin.sym} 1760 1750 0 1 {name=l218 lab=IT21N}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1900 0 0 {name=M21ON L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -433,10 +437,10 @@ C {lab_pin.sym} 1820 1930 0 1 {name=l220 lab=AVSS}
 C {lab_pin.sym} 1780 1900 0 0 {name=l221 lab=G21ON}
 C {lab_pin.sym} 1820 1900 0 1 {name=l222 lab=AVSS}
 T {G21 output} 1910 1890 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1840 0 0 {name=C21ONA model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1840 0 0 {name=C21ONA model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1640 1810 0 1 {name=l223 lab=X1N}
 C {lab_pin.sym} 1640 1870 0 1 {name=l224 lab=G21ON}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1960 0 0 {name=C21ONB model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1960 0 0 {name=C21ONB model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1640 1930 0 1 {name=l225 lab=IT21N}
 C {lab_pin.sym} 1640 1990 0 1 {name=l226 lab=G21ON}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 2050 0 0 {name=MS21ON L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -446,7 +450,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1760 2020 0 1 {name=l227 lab=G21ON}
 C {lab_pin.sym} 1760 2080 0 1 {name=l228 lab=IT21N}
 C {lab_pin.sym} 1720 2050 0 0 {name=l229 lab=CLR}
-C {lab_pin.sym} 1760 2050 0 1 {name=l230 lab=AVSS}
+C {lab_pin.sym} 1760 2050 0 1 {name=l230 lab=IT21N}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 100 0 0 {name=MP10DN0 L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -1,9 +1,9 @@
 .. ----------------------------------------------------------------------------
-.. budgets.rst   First cut against the budgets of the plan
+.. budgets.rst   Design against the budgets of the plan
 .. ----------------------------------------------------------------------------
 
-First cut against the budgets
-=============================
+Design against the budgets
+==========================
 
 1 Sizes
 -------
@@ -12,10 +12,12 @@ Every QFG device of the first-integrator path (G00, G10, the state-1 CMFB
 devices) is one unit: nfet_01v8 of 40/5 um (200 um^2) with two 19 x 19 um
 MIM inputs of about 0.75 pF, close to the unit's own gate capacitance, so w is
 near 1/3. The second-stage devices (G20, G21, state-2 CMFB) are a smaller unit
-of 20/2 um with 8.3 x 8.3 um inputs scaled to its gate capacitance. State 1
-has 6 pF of MIM and state 2 has 3 pF. The first integrator runs at I_T10 =
-50 nA, G20 at 90 nA, G21 at 50 nA, and the CMFB references at 50 nA and
-140 nA. I_B0 is 60 nA on each input and I_DAC is 100 nA.
+of 20/2 um with 8.8 x 8.8 um inputs, sized so that their w after extraction
+equals the first stage's ("QFG input coupling of the drawn loop filter").
+State 1 has 6 pF of MIM and state 2 has 8 pF. The first integrator runs at
+I_T10 = 50 nA, and the second-stage sources are stacks of four 2/10 PMOS
+devices giving I_T20, I_T21 and I_C2 of about 22.5, 12.9 and 35.3 nA (note
+lockup_full_scale). I_B0 is 60 nA on each input and I_DAC is 100 nA.
 
 2 Budgets
 ---------

@@ -40,10 +40,9 @@ The findings and their coverage are listed in the following table.
        released at the fall of RST and ties at the next rising CLK edge. The
        input tie is 4/0.15 so that the DAC current crossing it leaves no
        stored drop.
-     - reset_release testbench (row reset_dout_state: DOUT forced high during
-       RST against DOUT low, within 1 %FS), which also prints INP, INN and
-       every QFG gate at the fall of RST. Typical only so far; slow and fast
-       are pending.
+     - reset_release testbench at every corner (row reset_dout_state: DOUT
+       forced high during RST against DOUT low, within 1 %FS), which also
+       prints INP, INN and every QFG gate at the fall of RST.
    * - R2
      - The offset budget reached the limit and left out the PMOS mirrors, the
        I_T sources and the I_B0 sources.
@@ -53,8 +52,8 @@ The findings and their coverage are listed in the following table.
        200 um^2, the G10 mirror is 2 x 2/20 in series on each side, and the
        IB0, IT10 and IC1 sources are PMOS stacks of 350 to 440 um^2 near
        V_ov = 0.24 V.
-     - offset row (16 seeds). The table of each device's share is not made
-       yet and is pending.
+     - offset row (16 seeds), and the share of each device group from runs
+       with that group's mismatch alone ("Offset shares").
    * - R3
      - The input node's lag broke the wake-up row and cut the SNDR margin.
      - Serious
@@ -93,13 +92,13 @@ The findings and their coverage are listed in the following table.
      - NMOS state ties and holds cannot pass 1 V at the slow corner.
      - Minor
      - Transmission gates for every tie and hold.
-     - modulator_dc at the slow corner. A print of X1 and X2 at the end of
-       RST is not made yet.
+     - modulator_dc at the slow corner; reset_release prints X1 and X2 at
+       the end of RST at every corner.
    * - R8
      - The QFG drift budget ignored gmin and junction leakage.
      - Minor
      - The budget is the difference between the halves.
-     - Not covered yet: the 100 ms drift testbench is pending (see S4).
+     - qfg_drift testbench and row (see S4).
    * - R9
      - The power table left out about 840 nA of branches.
      - Minor
@@ -144,12 +143,93 @@ The findings and their coverage are listed in the following table.
        signal, so the halves can drift apart by more than 0.2 mV in a
        100 ms burst at the fast corner.
      - Serious
-     - Two series switches with the middle node held near the gate's reset
-       voltage, if the testbench shows the drift.
-     - Not covered yet: the testbench that extrapolates the p-n drift at
-       +40 nA to 100 ms is pending.
+     - Each reset switch has its body on the node that it shorts to, so its
+       junctions see almost no voltage; the switches sit in deep n-well
+       pockets in the layout.
+     - qfg_drift testbench at the fast corner (row qfg_drift, 0.2 mV in
+       100 ms). At reltol 1e-4 it read 74 mV with these switches and 70 mV
+       with their bodies on AVSS, and at reltol 1e-5 11 mV (schematic), so
+       most of the reading is the solver's charge error on the floating
+       gates, not switch leakage. The testbench runs at 1e-5, and the row is
+       pending with its figure.
 
-3 Changes against the plan
+3 Review of the first cut
+-------------------------
+
+A review of the first cut found eight more faults (D1 to D8). The table gives
+each with its fix and the run that covers it. Figures named "CI" come from
+the whole run of `signoff run` on both configurations that the README
+quotes, where every testbench simulates the extracted loop filter; the runs
+outside CI used the schematic of every cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - ID
+     - Fault
+     - Fix
+     - Covered by
+   * - D1
+     - The realised loop filter was not the specification's, and nothing
+       measured it.
+     - loop_filter testbench: a one-period pulse on the drawn loop filter,
+       sampled at each CLK edge, prints the loop gain, a, the excess delay
+       and the first integrator's leak at each corner.
+     - loop_filter testbench in CI; the realised H(s), why it differs and
+       its cost in an ideal loop are in "Realised loop filter".
+   * - D2
+     - The input node's lag depends on its current, and the ends of the
+       input range were untested.
+     - lag testbench (time constant at 10 to 210 nA) with the row
+       input_lag_60na; runs at +-90 nA and a +150 nA burst.
+     - lag testbench in CI; `make range` at typical and slow, recorded in
+       "Long runs of the modulator".
+   * - D3
+     - The local loops had no stability evidence.
+     - Rows first_integrator_overshoot (loop_filter testbench) and
+       bias_stability (bias_steps testbench: V_S follower and PA/PB boost
+       amplifier stepped during and after RST).
+     - Both rows in CI at every corner.
+   * - D4
+     - The bit streams came from latches that the solver could flip.
+     - The density code fails any period in which DOUT at the sampling edge
+       differs from DOUT 0.5 us after the rising edge or from Q, with
+       known-answer tests; every modulator testbench runs at reltol 1e-4.
+     - modulator_dc, reset_release, supply and stress in CI; the two
+       tolerances compared in note comparator_numerics.
+   * - D5
+     - The wake-up figure sat at its structural floor and hid the margin.
+     - The spread (peak distance of a 64-period mean from the density after
+       wake-up) is printed, with the row wakeup_spread at 0.045.
+     - wakeup_spread in CI at every corner; `make margin` (+39 and +41 nA at
+       every corner, 1100 periods at +40 nA), recorded in "Long runs of the
+       modulator".
+   * - D6
+     - The offset testbench averaged an unsettled servo, and its DAC current
+       disagreed with the DAC testbench.
+     - The servo settles within each half, and the testbench fails if the
+       halves of a window differ by more than 0.05 nA; the DAC current into
+       the loop filter is measured by ammeters.
+     - offset testbench in CI; the gain error is traced in note
+       loop_gain_error (99.758 nA into the loop filter, and most of the
+       2.2 % was integration error at the default tolerance).
+   * - D7
+     - At -3 dBFS the first cut locked up, and its SNDR was 44 dB.
+     - The second integrator runs four times slower (note
+       lockup_full_scale), and an overload detector clears the states after
+       a run of about 56 equal bits (note overload_detector).
+     - stress testbench in CI at every corner (rows stress_run,
+       stress_decisions, stress_headroom, stress_overload); the overload
+       testbench and its rows; `make sine`, recorded in "Long runs of the
+       modulator".
+   * - D8
+     - The agreement row cannot tell a fitted model from an ideal one.
+     - The agreement bench is to print the ideal model's figure beside the
+       fitted model's.
+     - Not built: pending with the model.
+
+4 Changes against the plan
 --------------------------
 
 The QFG reset switches are driven by CLR, which is RST or not EN, and not by

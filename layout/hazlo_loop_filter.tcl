@@ -16,8 +16,10 @@ set qfg2_finger_w   5.0
 set qfg2_l          2.0
 
 # Each QFG input is two units of (side / 2) x side on the gate's own plate.
+# The second-stage side is trimmed up from 8.3 um so that, with the wiring of
+# the drawn arrays, its coupling w equals that of the first stage.
 set cin1_side      19.0
-set cin2_side       8.3
+set cin2_side       8.8
 
 # State capacitors as split x split square units
 set c1_side        54.5
@@ -226,13 +228,14 @@ mim hazlo_lf_c2 $c2_unit $c2_unit
 
 load hazlo_loop_filter
 
-# Rings of substrate or well taps, from the kit's guard ring routine
-proc tap_ring {kind x0 y0 x1 y1} {
+# Rings of substrate or well taps, from the kit's guard ring routine. Vias
+# give the percentage of each side that is strapped on m1.
+proc tap_ring {kind x0 y0 x1 y1 {vias {viagb 100 viagt 100 viagl 70 viagr 70}}} {
     set types [dict get {p {psd psc psub} n {nsd nsc nwell}} $kind]
     lassign $types diffusion contact well
     set rules [dict merge $sky130::ruleset \
-        [list plus_diff_type $diffusion plus_contact_type $contact sub_type $well] \
-        {full_metal 1 viagb 100 viagt 100 viagl 70 viagr 70}]
+        [list plus_diff_type $diffusion plus_contact_type $contact sub_type $well full_metal 1] \
+        $vias]
     area [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}] [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
     sky130::guard_ring [expr {abs($x1 - $x0)}] [expr {abs($y1 - $y0)}] $rules
 }
@@ -557,6 +560,10 @@ rect metal3 [expr {-$vs_u}] [expr {$vs_join - 0.25}] $vs_u [expr {$vs_join + 0.2
 # G, under the row, to the reset switch outside, whose CLR stub turns away.
 # Units are drawn as generated: the bottom-plate contact on the inner side,
 # the capacitor's centre 0.73 um further out than the cell's.
+# Each switch's body is its B net, so the switches of a column share one deep
+# n-well, split by n-well walls into one p-well for each B net. The well's tap
+# ring is strapped on m1 on its outer side only, where AVDD comes in, because
+# the sources of the switches cross its other sides.
 proc free_height {wanted low high} {
     foreach offset {0 2 -2 4 -4 6 -6 8 -8} {
         set y [expr {$wanted + $offset}]
@@ -589,6 +596,7 @@ proc input_array {cell w l rows base} {
     set outer_edge [expr {[lindex $inner 5] + $width}]
     set switch_u [expr {$outer_edge + 2.5}]
     set clear [expr {$l / 2.0 - 0.6}]
+    set wells {}
 
     for {set r 0} {$r <= $count + 1} {incr r} {
         set bottom [expr {$base + $r * ($height + $channel)}]
@@ -666,29 +674,68 @@ proc input_array {cell w l rows base} {
         sstack $switch_u [expr {$switch_y + 1.0}] 1 2
         hwire metal2 $switch_u $::clr_u [expr {$switch_y + 1.0}] 0.3
         lappend ::clr_heights [expr {$switch_y + 1.0}]
+
+        lappend wells $b_net $switch_y [expr {$switch_y + ($low + $high) / 2.0}]
     }
 
-    # tap ring round the switches, tied to the dummy rows
-    set ring_bottom [expr {$base + $height / 2.0}]
-    set ring_top [expr {$base + ($count + 1) * ($height + $channel) + $height / 2.0}]
-    set left [x_of [expr {$switch_u - 1.2}]]
-    set right [x_of [expr {$switch_u + 1.4}]]
-    tap_ring p [expr {min($left, $right)}] $ring_bottom [expr {max($left, $right)}] $ring_top
-    foreach y [list $ring_bottom $ring_top] {
-        srect metal3 [expr {$outer_edge - 1.0}] [expr {$y - 0.25}] $switch_u [expr {$y + 0.25}]
-        sstack $switch_u $y 1 3
+    # p-well of each B net: from its first switch to its last
+    set holes {}
+    set previous {}
+    foreach {net y tap_y} $wells {
+        if {$net eq $previous} {
+            lset holes end 1 [expr {$y + 1.5}]
+        } else {
+            lappend holes [list [expr {$y - 1.2}] [expr {$y + 1.5}]]
+        }
+        set previous $net
     }
-    return $outer_edge
+    set hole_in [expr {$switch_u - 1.2}]
+    set hole_out [expr {$switch_u + 1.7}]
+    set deep_in [expr {$hole_in - 1.03}]
+    set deep_out [expr {$hole_out + 1.03}]
+    set deep_low [expr {[lindex $holes 0 0] - 1.03}]
+    set deep_high [expr {[lindex $holes end 1] + 1.03}]
+    srect dnwell $deep_in $deep_low $deep_out $deep_high
+
+    # n-well 0.4 um outside and 1.03 um inside the deep n-well, holes cut last
+    # because the guard ring routine fills its whole area with n-well
+    srect nwell [expr {$deep_in - 0.4}] [expr {$deep_low - 0.4}] [expr {$deep_out + 0.4}] [expr {$deep_high + 0.4}]
+    set ring_in [expr {$deep_in + 0.315}]
+    set ring_out [expr {$deep_out - 0.315}]
+    set left [x_of $ring_in]
+    set right [x_of $ring_out]
+    set vias [expr {$::side < 0 ? {viagl 70} : {viagr 70}}]
+    tap_ring n [expr {min($left, $right)}] [expr {$deep_low + 0.315}] \
+        [expr {max($left, $right)}] [expr {$deep_high - 0.315}] $vias
+    foreach hole $holes {
+        area [x_of $hole_in] [lindex $hole 0] [x_of $hole_out] [lindex $hole 1]
+        erase nwell
+    }
+
+    # body taps beside the sources, joined to them on li
+    set tap_u [expr {$switch_u + 1.0}]
+    set source_u [expr {$switch_u + [strip_x $::reset_l 1 1]}]
+    foreach {net y tap_y} $wells {
+        area [x_of $tap_u] $tap_y [x_of $tap_u] $tap_y
+        sky130::draw_contact 0 0.6 0.12 0.08 0.17 psd psc locali vert
+        srect locali $source_u [expr {$tap_y - 0.1}] $tap_u [expr {$tap_y + 0.1}]
+    }
+    return [list $outer_edge $ring_out [expr {($deep_low + $deep_high) / 2.0}]]
 }
 
 set clr_u [expr {$array_u + 6 * ($cin1_w + 1.86) + 2 * $cluster_gap + 5.0}]
 foreach side {-1 1} {
     set ::side $side
-    set stage2_outer [input_array hazlo_lf_cin2 $cin2_w $cin2_side $stage2_rows $stage2_base]
-    set stage1_outer [input_array hazlo_lf_cin1 $cin1_w $cin1_side $stage1_rows $stage1_base]
+    lassign [input_array hazlo_lf_cin2 $cin2_w $cin2_side $stage2_rows $stage2_base] stage2_outer stage2_ring stage2_middle
+    lassign [input_array hazlo_lf_cin1 $cin1_w $cin1_side $stage1_rows $stage1_base] stage1_outer stage1_ring
     # join the two arrays' dummy rows
     set y [expr {$stage1_base - $channel}]
     srect metal3 [expr {$array_u + 0.5}] $y [expr {$stage2_outer - 0.5}] $stage1_base
+
+    # AVDD from the top of the hold well, under the top dummy row, to both switch wells
+    hwire metal1 [expr {$top_ring_u - 1.0}] $stage1_ring $well_top_y 0.3
+    vwire metal1 $stage1_ring $stage2_middle $well_top_y 0.3
+    hwire metal1 $stage2_ring $stage1_ring $stage2_middle 0.3
 }
 
 # ------------------------------------------------------------------------------

@@ -14,6 +14,7 @@ WIDTH = 1000
 
 # GDS layer, colour and fill of each layer shown, bottom to top
 LAYERS = [
+    ((64, 18), 0xf6b26b, 0x40),  # deep nwell
     ((64, 20), 0x9fc5e8, 0x40),  # nwell
     ((65, 20), 0x38761d, 0x80),  # diffusion
     ((66, 20), 0xcc0000, 0x80),  # poly

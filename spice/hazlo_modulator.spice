@@ -8,6 +8,8 @@
 * through power-down. RSTI is RST or a clear of the overload detector, and it
 * takes the place of RST in the comparator and bias blocks.
 
+.include spice/hazlo_overload.spice
+
 .subckt hazlo_modulator AVDD AVSS INP INN IREF CLK EN RST DOUT OVL
 
 * bias and state level
@@ -23,7 +25,7 @@ xcmfb AVDD AVSS CLR VS X1P X1N X2P X2N IC1 IC2 hazlo_cmfb
 xcmp  AVDD AVSS CLK EN RSTI X2P X2N DOUT Q QB TIE TIEB CLR hazlo_comparator
 xdac  AVDD AVSS VBD VCD Q QB INP INN hazlo_dac
 
-* overload detector: 48 equal bits clear the states for five periods
+* overload detector: 56 equal bits clear the states for five periods
 xovl  AVDD AVSS CLK EN RST DOUT RSTI OVL hazlo_overload
 
 .ends hazlo_modulator

@@ -99,6 +99,40 @@ case named_cell {
     }
 }
 
+# g1 with 20 fF of device capacitance: each input's MIM and wiring over the
+# gate's total, and the halves compared input by input (inp against inn)
+case device_coupling {
+    expect_pass [run [file join $cases qfg_small.spice] -gates g1 -device {g1 20}] {
+        g1p_c_in_ff 207.6 g1p_extra_ff 6.75 g1p_on_inputs_ff 6.5
+        g1p_total_ff 441.95 g1p_w_avss 0.48105 g1p_w_in 0.47313
+        g1n_c_in_ff 209.5 g1n_extra_ff 4.5  g1n_on_inputs_ff 4.0
+        g1n_total_ff 443.5  g1n_w_avss 0.47711 g1n_w_in 0.47666
+        g1_extra_pn_ff 2.25 g1_w_avss_pn 0.00394 g1_w_in_pn -0.00353
+    }
+}
+
+# A gate left out of -device gets no coupling lines
+case device_for_one_gate {
+    expect_pass [run [file join $cases qfg_small.spice] -gates {g1 g2} -device {g2 0}] {
+        g1p_c_in_ff 207.6 g1p_extra_ff 6.75 g1p_on_inputs_ff 6.5
+        g1n_c_in_ff 209.5 g1n_extra_ff 4.5  g1n_on_inputs_ff 4.0
+        g1_extra_pn_ff 2.25
+        g2p_c_in_ff 207.6 g2p_extra_ff 1.0  g2p_on_inputs_ff 0.0
+        g2p_total_ff 416.2 g2p_w_in 0.49880 g2p_w_x1 0.49880
+        g2n_c_in_ff 207.6 g2n_extra_ff 3.0  g2n_on_inputs_ff 1.0
+        g2n_total_ff 418.2 g2n_w_in 0.49641 g2n_w_x1 0.49880
+        g2_extra_pn_ff -2.0 g2_w_in_pn 0.00239 g2_w_x1_pn 0.0
+    }
+}
+
+case device_odd_list {
+    expect_fail [run [file join $cases qfg_small.spice] -gates g1 -device {g1}] "-device needs pairs"
+}
+
+case device_bad_value {
+    expect_fail [run [file join $cases qfg_small.spice] -gates g1 -device {g1 20f}] "not a capacitance in fF: 20f"
+}
+
 case missing_file {
     expect_fail [run [file join $cases no_such_netlist.spice] -gates g1] "no such file"
 }

@@ -1073,15 +1073,20 @@ try {
 
     # The detector must never act within 90 % of full scale: an ideal loop
     # with noise transfer (1 - z^-1)^2 at DC inputs from -0.9 to +0.9 in steps
-    # of 0.01 and at 0.9 FS sines of 122 and 610 Hz gives runs shorter than
-    # RUN_LIMIT of the RTL.
+    # of 0.01 and at 0.9 FS sines of 122 and 610 Hz gives runs shorter than the
+    # least run at which the overload rows let the detector act.
     case overload_limit {
-        set channel [open [file join $root rtl hazlo_overload.sv] r]
+        set channel [open [file join $root signoff hazlo.toml] r]
         set text [read $channel]
         close $channel
-        if {![regexp {parameter int RUN_LIMIT\s*=\s*(\d+)} $text -> limit]} {
-            error "no RUN_LIMIT in rtl/hazlo_overload.sv"
+        set limit {}
+        foreach row {overload_clear_run overload_clear_run_zeros} {
+            if {![regexp "name\\s*=\\s*\"$row\"\[^\\\[\]*?\nmin\\s*=\\s*(\\d+)" $text -> least]} {
+                error "no min in row $row of signoff/hazlo.toml"
+            }
+            lappend limit $least
         }
+        set limit [tcl::mathfunc::min {*}$limit]
         set pi [expr {acos(-1)}]
         set records {}
         for {set k -90} {$k <= 90} {incr k} {
@@ -1106,7 +1111,7 @@ try {
             set longest [expr {max($longest, [stress::longest_run $ys])}]
         }
         if {$longest >= $limit} {
-            error "an ideal loop within 90 % of full scale gives runs of $longest, RUN_LIMIT is $limit"
+            error "an ideal loop within 90 % of full scale gives runs of $longest, the overload rows allow $limit"
         }
         if {$longest < 30} {
             error "the ideal loop gives runs of only $longest, which a loop of this order does not"

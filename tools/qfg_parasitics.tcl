@@ -104,8 +104,9 @@ proc qfg_parasitics::read_netlist {path cell} {
     return [list $units $wires]
 }
 
-# {c_in extra inputs} of one gate net, in fF: the mean of its two inputs,
-# all wiring capacitance on it, and the part of that on its input nets
+# {c_in extra on_inputs inputs} of one gate net, in fF: the mean of its two
+# inputs, all wiring capacitance on it, the part of that on its input nets,
+# and for each input net {mim wiring}
 proc qfg_parasitics::gate {gate units wires} {
     set inputs [dict create]
     foreach unit $units {
@@ -120,6 +121,7 @@ proc qfg_parasitics::gate {gate units wires} {
     }
     set extra 0.0
     set on_inputs 0.0
+    set on_net [dict create]
     foreach wire $wires {
         lassign $wire a b farads
         if {$a eq $gate && $b ne $gate} {
@@ -132,36 +134,88 @@ proc qfg_parasitics::gate {gate units wires} {
         set extra [expr {$extra + $farads}]
         if {[dict exists $inputs $other]} {
             set on_inputs [expr {$on_inputs + $farads}]
+            set sum [expr {[dict exists $on_net $other] ? [dict get $on_net $other] : 0.0}]
+            dict set on_net $other [expr {$sum + $farads}]
         }
     }
     set c_in [expr {([::tcl::mathop::+ {*}[dict values $inputs]]) / 2.0}]
-    return [list $c_in $extra $on_inputs]
+    set per_input [dict create]
+    dict for {net mim} $inputs {
+        set wiring [expr {[dict exists $on_net $net] ? [dict get $on_net $net] : 0.0}]
+        dict set per_input $net [list $mim $wiring]
+    }
+    return [list $c_in $extra $on_inputs $per_input]
+}
+
+# An input net's name without the half's own suffix, so that the two halves
+# of a pair compare input by input (inp and inn are both in)
+proc qfg_parasitics::role {net half} {
+    if {[string length $net] > 1 && [string index $net end] eq $half} {
+        return [string range $net 0 end-1]
+    }
+    return $net
 }
 
 proc qfg_parasitics::main {arguments} {
     variable gates
     if {[llength $arguments] == 0 || [llength $arguments] % 2 == 0} {
-        error "usage: qfg_parasitics.tcl NETLIST ?-cell NAME? ?-gates {g00 g10b ...}?"
+        error "usage: qfg_parasitics.tcl NETLIST ?-cell NAME? ?-gates {g00 g10b ...}? ?-device {g00 FF ...}?"
     }
-    set options [dict create -cell {} -gates $gates]
+    set options [dict create -cell {} -gates $gates -device {}]
     foreach {key text} [lrange $arguments 1 end] {
         if {![dict exists $options $key]} {
             error "unknown option $key"
         }
         dict set options $key $text
     }
+
+    # gate capacitance of each device in fF, from the transistor model
+    set device [dict create]
+    set text [dict get $options -device]
+    if {[catch {llength $text} count] || $count % 2 != 0} {
+        error "-device needs pairs of a gate and a capacitance in fF"
+    }
+    foreach {stem farads} $text {
+        if {![string is double -strict $farads] || $farads < 0} {
+            error "-device: not a capacitance in fF: $farads"
+        }
+        dict set device [string tolower $stem] $farads
+    }
     lassign [read_netlist [lindex $arguments 0] [dict get $options -cell]] units wires
 
     foreach stem [dict get $options -gates] {
         set stem [string tolower $stem]
+        set coupling [dict create]
         foreach half {p n} {
-            lassign [gate $stem$half $units $wires] c_in extra on_inputs
+            lassign [gate $stem$half $units $wires] c_in extra on_inputs inputs
             puts [format "%s%s_c_in_ff = %.4f" $stem $half $c_in]
             puts [format "%s%s_extra_ff = %.4f" $stem $half $extra]
             puts [format "%s%s_on_inputs_ff = %.4f" $stem $half $on_inputs]
             set $half $extra
+            if {![dict exists $device $stem]} {
+                continue
+            }
+
+            # w of each input: its MIM and wiring over all that the gate carries
+            set total [expr {2.0 * $c_in + $extra + [dict get $device $stem]}]
+            puts [format "%s%s_total_ff = %.4f" $stem $half $total]
+            dict for {net values} $inputs {
+                lassign $values mim wiring
+                dict set coupling $half [role $net $half] [expr {($mim + $wiring) / $total}]
+            }
+            foreach role [lsort [dict keys [dict get $coupling $half]]] {
+                puts [format "%s%s_w_%s = %.5f" $stem $half $role [dict get $coupling $half $role]]
+            }
         }
         puts [format "%s_extra_pn_ff = %.4f" $stem [expr {$p - $n}]]
+        if {[dict exists $coupling p] && [dict exists $coupling n]} {
+            foreach role [lsort [dict keys [dict get $coupling p]]] {
+                if {[dict exists $coupling n $role]} {
+                    set difference [expr {[dict get $coupling p $role] - [dict get $coupling n $role]}]
+                    puts [format "%s_w_%s_pn = %.5f" $stem $role $difference]
+                }
+            }
+        }
     }
 }
 

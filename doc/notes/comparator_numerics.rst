@@ -42,3 +42,30 @@ sign of X2P - X2N at the rising edge (when it exceeds 2 mV), and the row
 stress_decisions holds that count at zero. The density testbenches also check
 that DOUT at the sampling edge equals DOUT 0.5 us after the rising edge and
 Q, so that a latch that flips within a period fails the run.
+
+The table gives modulator_dc at the typical corner on the schematic, with the
+second-stage currents of the lock-up fix, run once at each tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - Density error at +40 / -40 nA (%FS)
+     - Wake-up (ms)
+     - Spread
+     - Run time on one thread
+   * - 1e-3
+     - -1.12 / +0.91
+     - 0.659
+     - 0.0487
+     - about 10 min
+   * - 1e-4
+     - -0.36 / +0.27
+     - 0.669
+     - not printed then
+     - about 16 min
+
+Most of the first cut's gain error of 2.2 % was this integration error (note
+loop_gain_error). A run of a single modulator at reltol 1e-5 still moved the
+density by about 0.3 %FS against 1e-4, so the figures at 1e-4 carry that much
+numerical uncertainty.

@@ -78,5 +78,7 @@ longest run of equal bits at most 40, no wrong decision, and the lowest IT
 node at least 0.15 V. An ideal discrete-time second-order loop, with noise
 transfer (1 - z^-1)^2, gives runs of up to 38 equal bits for DC inputs
 within 90 % of full scale (the overload_limit test counts them). An overload
-detector clears the states after 48 equal bits as a backstop, and the stress
-testbench must pass without it acting.
+detector clears the states after a run of about 56 equal bits as a backstop,
+and the stress testbench must pass without it acting. Its rows hold the run at
+which it acts between 42 and 80 bits at every corner (the overload testbench
+read 56, 52 and 58 at typical, slow and fast on the schematic).

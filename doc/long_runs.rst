@@ -1,0 +1,137 @@
+.. ----------------------------------------------------------------------------
+.. long_runs.rst   Long runs of the modulator, outside CI
+.. ----------------------------------------------------------------------------
+
+Long runs of the modulator
+==========================
+
+1 Runs
+------
+
+The runs below take from half an hour to several hours on one thread, so
+they are made by the make targets of tb/long.toml and not in CI. Each uses
+the schematic of every cell, runs at reltol 1e-4, and samples DOUT at the
+falling CLK edges with the density code of the CI testbenches. The cells
+changed while they ran, so the table names the netlist of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - State-1 CMFB and C1
+     - Second-stage QFG inputs
+   * - A
+     - nfet_01v8 80/10 with 38 x 38 um inputs, C1 47.6 um
+     - 8.3 um
+   * - B
+     - as A
+     - 8.8 um
+   * - C (the committed cells)
+     - nfet_01v8 40/5 with 19 x 19 um inputs, C1 54.5 um
+     - 8.8 um
+
+Every netlist has the reset switches' bodies on the nodes that they short and
+the overload detector. The transient holds no device noise.
+
+2 Ends of the input range
+-------------------------
+
+`make range` runs the modulator at +90 nA and -90 nA, and an over-range burst
+(+150 nA from 1 ms to 2 ms, then +40 nA) at the typical and slow corners.
+The density error is read over the last 256 periods of each run. For the
+burst, the wake-up and spread are read from the end of the burst, the
+longest run of equal bits and the overload detector's periods over the
+whole record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (netlist A)
+     - Typical
+     - Slow
+   * - Density error at +90 nA, -90 nA (%FS)
+     - -0.33, +0.11
+     - -0.19, -0.08
+   * - Burst: periods with the detector acting
+     - 10
+     - 10
+   * - Burst: longest run of equal bits
+     - 56
+     - 53
+   * - Burst: back within 0.05 of the density after the burst (ms)
+     - 0.83
+     - 0.77
+   * - Burst: spread after that
+     - 0.049
+     - 0.043
+   * - Burst: density error at +40 nA after the burst (%FS)
+     - -0.68
+     - -0.53
+
+The loop converts at +-90 nA with no lock-up and no clear. At +150 nA it
+saturates, the detector clears the states twice (five periods each), and the
+loop returns to the right density within 0.8 ms of the end of the burst.
+The usable input range is therefore +-90 nA (90 % of full scale), with
++-100 nA as the full scale of the DAC. The input node's time constant at
+10 nA, the least node current at full scale, is 11 to 17 us (lag testbench
+in CI, extracted loop filter), against 2.9 to 3.1 us at 60 nA.
+
+3 Wake-up margin
+----------------
+
+`make margin` runs +39 nA and +41 nA at every corner, and 1100 periods at
++40 nA at typical. The table gives the wake-up after EN and the spread (the
+largest distance of a 64-period running mean from the density after
+wake-up), whose row is 0.045.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Netlist
+     - Typical
+     - Slow
+     - Fast
+   * - +39 nA: wake-up (ms), spread
+     - B
+     - 0.719, 0.021
+     - 0.659, 0.020
+     - 0.709, 0.039
+   * - +41 nA: wake-up (ms), spread
+     - B
+     - 0.709, 0.032
+     - 0.669, 0.031
+     - 0.659, 0.033
+   * - +39 nA, +41 nA: density error (%FS)
+     - B
+     - -0.49, -0.46
+     - -0.36, -0.39
+     - -0.72, -0.51
+   * - +40 nA, 1100 periods: wake-up (ms), spread
+     - C
+     - 4.189, 0.032
+     -
+     -
+   * - +40 nA, 1100 periods: density error over the last 256 periods (%FS)
+     - C
+     - -2.56
+     -
+     -
+
+Over +39 and +41 nA every spread stays under the row's 0.045, the largest
+being 0.039 at fast, and every wake-up is at most 0.72 ms. The long run at
++40 nA does not hold its density: at 11 ms it reads -2.56 %FS, against
+-0.36 %FS at 3.7 ms in modulator_dc, and a window near 4.1 ms leaves the band
+by the final density, so the wake-up moves to 4.19 ms. The qfg_drift
+testbench shows the reason. At reltol 1e-4 the floating gates on the input
+nodes lose charge to the solver's error at a steady rate, 66 to 74 mV of
+p - n difference per 100 ms at the fast corner, and ten times less at
+reltol 1e-5. A density that moves over milliseconds is therefore, at least
+in large part, an error of the simulation at this tolerance. The long runs
+need reltol 1e-5 (about twice the run time, not made yet) before they can
+judge the circuit.
+
+4 Sine at -3 dBFS
+-----------------
+
+@@SINE@@

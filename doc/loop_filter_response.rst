@@ -1,0 +1,179 @@
+.. ----------------------------------------------------------------------------
+.. loop_filter_response.rst   Realised loop filter against the specification's
+.. ----------------------------------------------------------------------------
+
+Realised loop filter
+====================
+
+1 Measurement
+-------------
+
+The specification's loop filter is H(s) = (1 + 1.5 sT)/(sT)^2 with no excess
+delay and lossless integrators. The loop_filter testbench measures what the
+drawn loop filter realises. It holds the bias block, the extracted loop
+filter and the CMFB at the operating points of 0 nA and +40 nA, with the DAC
+current steered by testbench sources in place of the comparator, and adds a
+one-period differential pulse of 0.2 nA to copies of the circuit. X1P - X1N
+and X2P - X2N are sampled at each rising CLK edge for 12 periods and
+tools/loop_response.tcl fits them to
+
+::
+
+   H(s) = k (1 + a sT) exp(-s tau) / (sT)^2,  first integrator leaking by
+   "leak" per period
+
+and prints gain0 (k at 0 nA, in mV of X2 per period and nA), a0 and a40,
+delay (tau/T), leak0 and the overshoot of the first state over its trend.
+
+The table gives the figures at each corner, from the loop_filter testbench
+on the extracted loop filter in `signoff run signoff/hazlo_loop_filter.toml`
+(the command that CI runs). Each is the mean over four pulse times; the first value is at
+0 nA and the second at +40 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Specification
+     - Typical
+     - Slow
+     - Fast
+   * - k at 0 nA (mV per period and nA)
+     -
+     - 0.118
+     - 0.099
+     - 0.134
+   * - a
+     - 1.5
+     - 2.05, 1.94
+     - 2.06, 2.01
+     - 2.07, 1.98
+   * - Excess delay tau (T)
+     - 0
+     - 0.35, 0.32
+     - 0.32, 0.31
+     - 0.37, 0.34
+   * - Leak per period
+     - 0
+     - -0.018, -0.024
+     - -0.020, -0.025
+     - -0.019, -0.023
+   * - First-state overshoot (%)
+     -
+     - 2.7, 0.4
+     - 3.4, 0.5
+     - 3.1, 0.1
+
+The realised loop filter at typical is therefore about
+
+::
+
+   H(s) = k (1 + 2.05 sT) exp(-0.35 sT) / (sT (sT - 0.018))
+
+against the specification's (1 + 1.5 sT)/(sT)^2.
+
+2 Why they differ
+-----------------
+
+The excess delay comes from the input node and the G10 output mirror. The
+input node's time constant is C_node nU_T / (w I), which at a node current of
+60 nA is about 0.25 T (lag testbench), and the mirror adds its own pole inside
+the first integrator. The comparator's t_d of 52 to 151 ns adds at most
+0.015 T. The direct-path coefficient was raised above 1.5 by setting
+I_T20 / I_T21 = 1.75, so that the zero of H(s) takes up part of that lag and
+the loop wakes up in time (note wakeup_spread). A negative leak is a slow
+growth of the first state after the pulse, which the first integrator's own
+local loop and the state-1 CMFB leave; its cause was not isolated further.
+The 1-bit quantiser reads only the sign of the comparator input, so k
+changes nothing in an ideal loop.
+
+3 Cost in an ideal loop
+-----------------------
+
+tools/ideal_loop.tcl simulates a continuous-time loop with the realised
+figures and an otherwise ideal NRZ DAC and quantiser: 256 Euler steps a
+period, DC at +0.4 of full scale from zero states for the wake-up (in periods
+after the first edge) and for the peak distance of a 64-period running mean
+from the density (spread), and a -3 dBFS sine at 122.07 Hz
+over 8192 periods after 200 for the SNDR, with the same measurement code as
+the transistor testbenches. The table gives each run with its options.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop filter
+     - Options
+     - Wake-up (periods)
+     - Spread from period 64
+     - SNDR (dB)
+     - HD3 (dBc)
+   * - Specification
+     - -a 1.5 -delay 0 -leak 0
+     - 64
+     - 0.025
+     - 71.1
+     - -81.6
+   * - Specification, 0.15 T of delay
+     - -a 1.5 -delay 0.15 -leak 0
+     - 64
+     - 0.038
+     - 62.5
+     - -76.2
+   * - Specification, 0.35 T of delay
+     - -a 1.5 -delay 0.35 -leak 0
+     - 980
+     - 0.069
+     - 55.7
+     - -68.7
+   * - Realised a and delay, typical
+     - -a 2.05 -delay 0.35 -leak 0
+     - 939
+     - 0.056
+     - 58.4
+     - -75.9
+   * - Realised, typical
+     - -a 2.05 -delay 0.35 -leak -0.018
+     - 958
+     - 0.056
+     - 56.5
+     - -81.2
+   * - Realised, slow
+     - -a 2.06 -delay 0.32 -leak -0.020
+     - 282
+     - 0.056
+     - 57.3
+     - -76.9
+   * - Realised, fast
+     - -a 2.06 -delay 0.37 -leak -0.019
+     - 963
+     - 0.069
+     - 52.6
+     - -74.4
+   * - Typical with a raised to 2.5
+     - -a 2.5 -delay 0.35 -leak -0.018
+     - 64
+     - 0.038
+     - 60.9
+     - -69.2
+   * - Typical with a raised to 3.0
+     - -a 3.0 -delay 0.35 -leak -0.018
+     - 982
+     - 0.056
+     - 63.2
+     - -70.3
+
+Wake-up here is the end of the earliest 64-period window after which every
+window stays within 0.05 of the density, so 64 is the least possible, and the
+spread is the largest distance of any window that ends after period 63. In
+the ideal loop with the realised delay, a later window touches the 0.05 band
+and moves the wake-up far out, while the transistor modulator wakes up in
+0.67 to 0.72 ms with a spread under 0.045 (modulator_dc). The ideal loop
+holds none of the current-dependent lag of the input node, so it judges the
+cost of each figure rather than the modulator.
+
+The excess delay costs most: 0.35 T alone takes 15 dB from the
+specification's loop, and the realised a of about 2.05 gives 3 dB of it back.
+The growth of the first state costs another 2 dB. At the fast corner the
+realised figures leave 52.6 dB, under the specification's 54 dB, with no
+device noise. Raising a to about 2.5 (I_T20 / I_T21 near 2.3) gives 60.9 dB
+and a wake-up at the floor, which is the next change for the SNDR.
