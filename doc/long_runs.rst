@@ -134,4 +134,71 @@ judge the circuit.
 4 Sine at -3 dBFS
 -----------------
 
-@@SINE@@
+`make sine` runs the modulator at 122.07 Hz and -3 dBFS (+-35.36 nA on each
+pin, in opposite directions, from t = 0) to 82.93 ms at every corner, one
+thread each. tools/spectrum.tcl leaves out the first 100 periods after EN,
+takes the next 8192 bits, applies a Hann window and prints the SNDR over the band to 781.25 Hz with HD2 and HD3, and
+writes the bits and a plot of the spectrum to build/long/. The transient has
+no device noise, so each figure is an upper bound. The table gives both
+recorded attempts, each on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt and netlist
+     - Corner
+     - SNDR (dB)
+     - HD2, HD3 (dBc)
+     - First half, second half (dB)
+   * - 1: cells of the lock-up fix (note lockup_full_scale), no overload
+       detector, switch bodies on AVSS
+     - typical
+     - 49.25
+     - -62.4, -60.1
+     - 55 to 56, 44 to 48
+   * -
+     - slow
+     - 48.47 (locked up at about 81 ms)
+     -
+     -
+   * -
+     - fast
+     - 44.30
+     -
+     -
+   * - 2: netlist A (switch bodies on their nodes, overload detector)
+     - typical
+     - 50.44
+     - -74.9, -72.3
+     - 54.97, 52.82
+   * -
+     - slow
+     - 48.81
+     - -58.1, -63.3
+     - 54.95, 48.43
+   * -
+     - fast
+     - 29.88 (two overload clears near 76 ms)
+     - -51.3, -58.9
+     - 50.79, 25.69
+
+The halves are 4096-point Hann transforms of the same bits (tone in bin 5,
+band to bin 32), made from the written bit files outside the make target;
+for attempt 1 only their range over the corners was kept. The loop held at
+every corner in attempt 2: the states stayed within 0.79 to 1.18 V, and
+no lock-up occurred. At fast the overload detector acted twice near the end
+of the record (runs of 54 and 59 ones from bit 7434), because the mean of
+the stream had moved: over blocks of 1024 bits it read +0.12, -0.01, -0.14,
+-0.00, +0.15, +0.09, +0.05 and +0.08, where a clean record repeats the first
+four. At typical and slow it moved the other way by 0.02 to 0.04.
+
+The first halves reach 55 dB at typical and slow and 51 dB at fast, and every
+second half is worse. That is the drift that the dc_long run and the
+qfg_drift testbench show at reltol 1e-4 (Section 3), so the next sine runs
+must use reltol 1e-5. The ideal loop with the realised loop filter gives
+56.5, 57.3 and 52.6 dB at typical, slow and fast ("Realised loop filter",
+Section 3), so the loop filter itself leaves no margin at fast either: the
+third attempt raises a to about 2.5 (I_T20 / I_T21 near 2.3), which the same
+ideal loop puts at 60.9 dB. The SNDR stands in signoff/pending with these
+figures. `make sine` also failed to draw its plots on this machine, because
+gnuplot was not installed; the figures above are printed before the plot.

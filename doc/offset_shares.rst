@@ -191,7 +191,7 @@ about 70 %.
 
 Other mirror sizes were run in the same way. Four 4/20 in series on each side
 (320 um^2 at the same W/L) gave 0.73 nA at four times the gate area, more
-than the first-cut mirror of 180 um^2 that rang (doc/notes/mirror_lag.rst).
+than the first-cut mirror of 180 um^2 that rang (note mirror_lag).
 Four 2/20 on each side (160 um^2, half the W/L) gave 0.81 nA at twice the
 gate area. Eight 2/20 and eight 4/20 on each side failed the testbench's own
 check without mismatch, because the servo moved by 9.9 nA and 2294 nA between
