@@ -22,51 +22,48 @@ lockup_full_scale). I_B0 is 60 nA on each input and I_DAC is 100 nA.
 2 Budgets
 ---------
 
-The table compares the first cut with each budget. Figures come from the
-schematic, in the whole run of `signoff run signoff/hazlo.toml` that the
-README quotes.
+The table compares the design with each budget. Figures come from the CI
+runs that the README quotes, on the extracted loop filter, except where the
+schematic is named (`signoff sim` runs of the same testbenches).
 
 .. list-table::
    :header-rows: 1
 
    * - Budget
      - Aim
-     - First cut
+     - Design
      - Status
    * - Power
      - about 6 uW, limit 12 uW
-     - 4.15 uW (supply, typical)
+     - 2.65 uW (supply, typical)
      - met
    * - Offset, abs(mean) + 3 sigma
      - 6 nA, limit 8 nA
-     - 6.31 nA (offset, 16 seeds)
-     - leaves the aim by 0.3 nA, inside the limit
+     - -8.96 to +7.21 nA on the schematic (offset, 16 seeds)
+     - not met; three attempts are recorded in "Offset shares"
    * - Systematic offset
      - under 0.3 nA
-     - not judged on its own; the offset row's mean over 16 seeds is about
-       0.2 nA
-     - met by the mean
+     - not judged on its own; the offset row's mean over 16 seeds is
+       -0.88 nA on the schematic
+     - not met by the mean
    * - DC density error at typical
      - 1 %FS
-     - -0.97 and +0.82 %FS (modulator_dc)
-     - met, with little margin; almost all of it is gain (-0.9 %FS at each
-       sign, a density 2.2 % short), and the offset part is -0.08 %FS
+     - -0.42 and +0.28 %FS on the schematic (modulator_dc)
+     - met
    * - DC density error at every corner
      - 2 %FS
-     - -0.90 / +0.74 (slow) and -0.40 / +0.16 %FS (fast)
+     - -0.33 / +0.13 (slow) and -0.24 / +0.04 %FS on the schematic (fast)
      - met
    * - Wake-up
      - 0.8 ms
-     - 0.659 to 0.679 ms
+     - 0.669 to 0.679 ms
      - met
    * - Input-node lag
      - 0.1 T
-     - not measured in a kept testbench; exploratory runs of the loop filter
-       showed a settling of the input node of about 1.5 us (0.15 T) after a
-       DAC step
-     - left by the first cut; the raised direct-path coefficient takes it up,
-       and the model is to carry the measured lag
+     - 2.85 to 3.08 us (0.29 to 0.31 T) at a node current of 60 nA (lag)
+     - not met; the raised direct-path coefficient takes it up
+       ("Realised loop filter"), and the model is to carry the measured lag
    * - QFG drift between halves in 100 ms
      - 0.2 mV
-     - not measured
-     - pending
+     - 11 mV on the schematic at reltol 1e-5 at the fast corner (qfg_drift)
+     - pending; the reading is mostly the solver's charge error

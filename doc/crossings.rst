@@ -20,7 +20,9 @@ which is `signoff sim tb/crossings.toml comparator dac bias_steps cmfb_step
 lag overload supply --corner fast_low_supply,slow_low_rc,fast_high_rc
 --schematic -j 2`. Slow and cold (ss, 1.62 V, 0 C) is the slow corner of every
 CI run and is not repeated. The runs used the schematic of every cell, with
-the loop filter's second-stage inputs at 8.8 um.
+the loop filter's second-stage inputs at 8.8 um and the larger state-1 CMFB
+devices that were later taken out (netlist B of "Long runs of the
+modulator").
 
 .. list-table::
    :header-rows: 1

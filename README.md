@@ -47,38 +47,65 @@ high), after which the loop starts again.
 
 ## 2 Results
 
-Every figure below comes from the schematic (xschem netlists of the five
-cells, the kit's models, estimated wire loads) in one whole run of
-`signoff run signoff/hazlo.toml`, the run that CI makes. Rows of the
-specification come first, then rows of the project's own from the review of
-the plan.
+The figures below come from two CI runs (`make test`: `signoff run` on
+signoff/hazlo.toml and signoff/hazlo_loop_filter.toml) on clean clones with
+the same cells and layout. The first ran beside other simulations, and its
+modulator_dc and reset_release runs passed their 30-minute limit; every other
+figure but the drift comes from it. The second, with an hour allowed, gave
+the modulator_dc figures at slow.
+Every testbench of both configurations simulates the loop filter as drawn and
+extracted (capacitance only); the CMFB, comparator, DAC, bias block and
+overload detector are schematics with estimated wire loads. Rows of the
+specification come first, then rows of the project's own from the reviews.
+A row marked pending stands in signoff/pending with its reason.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| DC density error at +40 nA / -40 nA (modulator_dc) | ±3 %FS | -0.97 / +0.82 %FS | -0.90 / +0.74 %FS | -0.40 / +0.16 %FS |
-| Wake-up at +40 nA (modulator_dc) | ≤ 1.0 ms (stretch 0.8) | 0.659 ms | 0.659 ms | 0.679 ms |
-| Offset, mean ± 3 sigma of 16 seeds (offset) | ±8 nA | -5.88 to +6.31 nA | | |
-| Analog power at 1.8 V (supply) | ≤ 12 uW | 4.15 uW | | |
-| Power-down current at 70 C (supply) | ≤ 100 nA | | | 3.12 nA |
-| CMFB overshoot, +20 % common-mode step (cmfb_step) | ≤ 10 % | 0.09 % | 0.10 % | 0.09 % |
-| SNDR, model | ≥ 54 dB | not built | | |
-| Model against transistors | ±1 %FS | not built | | |
-| CIC function, reset, slack, routing | | not built | | |
-| Density, DOUT forced high minus low during RST (reset_release) | ±1 %FS | +0.06 %FS | pending | pending |
+| DC density error at +40 nA / -40 nA (modulator_dc) | ±3 %FS | not read | -0.33 / +0.13 %FS | not read |
+| Wake-up at +40 nA (modulator_dc) | ≤ 1.0 ms (stretch 0.8) | not read | 0.669 ms | not read |
+| Offset, mean ± 3 sigma of 16 seeds (offset) | ±8 nA | not read (pending) | | |
+| Analog power at 1.8 V (supply) | ≤ 12 uW | 2.65 uW | | |
+| Power-down current at 70 C (supply) | ≤ 100 nA | | | 3.68 nA |
+| CMFB overshoot, +20 % common-mode step (cmfb_step) | ≤ 10 % | 0.02 % | 0.02 % | 0.06 % |
+| SNDR, model | ≥ 54 dB | not built (pending) | | |
+| Model against transistors | ±1 %FS | not built (pending) | | |
+| CIC function, reset, slack, routing | | not built (pending) | | |
+| Density, DOUT forced high minus low during RST (reset_release) | ±1 %FS | not read | not read | not read |
+| Wake-up spread after wake-up (modulator_dc) | ≤ 0.045 | not read | 0.041 | not read |
 | I_DAC against IREF (dac) | ±1.5 % | -0.25 % | -0.55 % | +0.05 % |
 | V(IREF) (dac) | ≤ 0.5 V | 0.40 V | 0.45 V | 0.33 V |
 | DAC-edge spread, 10 uV to 100 mV (comparator) | ≤ 5 ns | 0.10 ns | 0.10 ns | 0.13 ns |
 | Q-edge spread, both directions (comparator) | ≤ 5 ns | 0.84 ns | 1.44 ns | 0.63 ns |
 | Latch delay t_d (comparator) | ≤ 200 ns | 82 ns | 151 ns | 52 ns |
 | Wrong decisions, failed reset checks (comparator) | 0 | 0, 0 | 0, 0 | 0, 0 |
+| Stress at ±90 % of full scale: longest run of equal bits (stress) | ≤ 40 | 38 | 36 | 34 |
+| Stress: wrong decisions, detector periods (stress) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Stress: lowest IT node (stress) | ≥ 0.15 V | 0.266 V | 0.340 V | 0.187 V |
+| V_S follower and boost amplifier overshoot (bias_steps) | ≤ 10 % | 3.89 % | 5.49 % | 3.64 % |
+| Overload clear at the Nth equal bit, ones / zeros (overload) | 42 to 80 | 56 / 56 | 52 / 52 | 58 / 58 |
+| Overload: false clears, periods of the clear (overload) | 0, 4 to 7 | 0, 5 | 0, 5 | 0, 5 |
+| QFG p - n drift in 100 ms at +40 nA (qfg_drift) | ≤ 0.2 mV | | | not read (pending) |
+| First-integrator overshoot after a pulse (loop_filter) | ≤ 10 % | 2.72 % | 3.39 % | 3.08 % |
+| Doubled pulse against twice the single one (loop_filter) | ≤ 1 % | 0.02 % | 0.02 % | 0.10 % |
+| Input node time constant at 60 nA (lag) | ≤ 4 us | 2.85 us | 2.92 us | 3.08 us |
 
-The power of the running modulator over the last millisecond of the DC run is
-4.23 uW at typical. The whole run took 10.5 minutes on 8 cores. The longest
-single run, modulator_dc at typical, took 579 s on one thread (`signoff sim
-signoff/hazlo.toml modulator_dc --corner typical`, machine otherwise idle). It
-holds two modulators of 366 periods each, one per input sign, so one DC run
-costs about half of that; a single modulator was not timed alone on the final
-netlists.
+The drawn loop filter measures 98978 um^2 with 4107 fF of extracted wiring.
+The last CI run had not finished when this table was written: its
+modulator_dc runs at typical and fast, the three reset_release runs, the
+offset samples and qfg_drift were still running after 30 minutes on 8
+cores, so those cells read "not read", and its wall time is not recorded
+here. The extracted modulator_dc run takes about 30 minutes on one thread,
+against about 17 on the schematic. On the schematic, before CI, modulator_dc
+read -0.42 / +0.28 %FS, a wake-up of 0.679 ms and a spread of 0.042 at
+typical, and -0.24 / +0.04 %FS, 0.679 ms and 0.040 at fast; the offset read
+-8.96 to +7.21 nA over 16 seeds; and qfg_drift read 11 mV over 1 to 6 ms at
+reltol 1e-5.
+
+Outside CI, on the schematic, the modulator at -3 dBFS reached 50.4, 48.8
+and 29.9 dB SNDR at typical, slow and fast with no device noise, and the
+transistor SNDR is pending; "Long runs of the modulator" gives these runs,
+the ends of the input range (usable to ±90 nA) and the wake-up margin, and
+"Blocks at the crossings of the ranges" the crossings.
 
 ## 3 Pins
 
