@@ -39,20 +39,20 @@ schematic is named (`signoff sim` runs of the same testbenches).
      - met
    * - Offset, abs(mean) + 3 sigma
      - 6 nA, limit 8 nA
-     - -8.96 to +7.21 nA on the schematic (offset, 16 seeds)
+     - -8.96 to +7.21 nA on the extracted loop filter (offset, 16 seeds)
      - not met; three attempts are recorded in "Offset shares"
    * - Systematic offset
      - under 0.3 nA
      - not judged on its own; the offset row's mean over 16 seeds is
-       -0.88 nA on the schematic
+       -0.88 nA
      - not met by the mean
    * - DC density error at typical
      - 1 %FS
-     - -0.42 and +0.28 %FS on the schematic (modulator_dc)
+     - -0.42 and +0.28 %FS (modulator_dc)
      - met
    * - DC density error at every corner
      - 2 %FS
-     - -0.33 / +0.13 (slow) and -0.24 / +0.04 %FS on the schematic (fast)
+     - -0.33 / +0.13 (slow) and -0.24 / +0.04 %FS (fast)
      - met
    * - Wake-up
      - 0.8 ms

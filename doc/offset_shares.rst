@@ -412,7 +412,7 @@ pulsed copies drifted from the reference, and at fast it read an overshoot of
 10.2 % on the extracted loop filter (`signoff run
 signoff/hazlo_loop_filter.toml`), against the 10 % row. The cells now hold the
 state-1 CMFB of the first cut, with XC1P and XC1N back at 54.5 um. The offset
-row stands in signoff/pending with the figure of the CI run. Meeting it needs
+row stands in signoff/pending with its figure on the extracted loop filter. Meeting it needs
 the bias-side and mirror changes together with a first integrator whose local
 loop is damped again, which is left for a later revision.
 
