@@ -16,8 +16,9 @@ of 20/2 um with 8.8 x 8.8 um inputs, sized so that their w after extraction
 equals the first stage's ("QFG input coupling of the drawn loop filter").
 State 1 has 6 pF of MIM and state 2 has 8 pF. The first integrator runs at
 I_T10 = 50 nA, and the second-stage sources are stacks of four 2/10 PMOS
-devices giving I_T20, I_T21 and I_C2 of about 22.5, 12.9 and 35.3 nA (note
-lockup_full_scale). I_B0 is 60 nA on each input and I_DAC is 100 nA.
+devices, 7, 3 and 10 units of about 3.2 nA giving I_T20, I_T21 and I_C2 of
+about 22.5, 9.6 and 32.1 nA (note lockup_full_scale; I_T21 went from 4 units
+to 3 to raise the direct-path coefficient, "Realised loop filter"). I_B0 is 60 nA on each input and I_DAC is 100 nA.
 
 2 Budgets
 ---------
@@ -65,5 +66,7 @@ schematic is named (`signoff sim` runs of the same testbenches).
        ("Realised loop filter"), and the model is to carry the measured lag
    * - QFG drift between halves in 100 ms
      - 0.2 mV
-     - 11 mV on the schematic at reltol 1e-5 at the fast corner (qfg_drift)
-     - pending; the reading is mostly the solver's charge error
+     - 0.81 mV on the first stage (2.3 nA at the input) and 4.61 mV on the
+       second, gmin included, at the fast corner (qfg_drift, from the
+       charge that each off switch moves)
+     - not met; the fix is in note qfg_leakage and is not built

@@ -18,11 +18,10 @@ testbench was also run once at the crossings below, outside CI, with
 
 which is `signoff sim tb/crossings.toml comparator dac bias_steps cmfb_step
 lag overload supply --corner fast_low_supply,slow_low_rc,fast_high_rc
---schematic -j 2`. Slow and cold (ss, 1.62 V, 0 C) is the slow corner of every
-CI run and is not repeated. The runs used the schematic of every cell, with
-the loop filter's second-stage inputs at 8.8 um and the larger state-1 CMFB
-devices that were later taken out (netlist B of "Long runs of the
-modulator").
+--schematic -j 3` (the runs below used -j 2). Slow and cold (ss, 1.62 V,
+0 C) is the slow corner of every CI run and is not repeated. The runs used
+the schematic of every cell as committed, netlist E of "Long runs of the
+modulator". Earlier sets on netlists B and D are named where they differ.
 
 .. list-table::
    :header-rows: 1
@@ -89,14 +88,14 @@ limit of the row that judges it in CI.
      - 0.33
    * - cmfb_step, largest overshoot (%)
      - at most 10
-     - 0.21
-     - 0.02
-     - 2.97
+     - 0.07
+     - 0.03
+     - 0.04
    * - lag, input node time constant at 10, 60 and 210 nA (us)
      - at most 4 at 60 nA
-     - 9.25, 2.74, 0.80
-     - 13.67, 2.43, 0.65
-     - 14.22, 2.98, 0.86
+     - 9.76, 2.82, 0.81
+     - 13.66, 2.41, 0.65
+     - 13.80, 3.10, 0.87
    * - overload, equal bits at the clear (ones, zeros)
      - 42 to 80
      - 59, 59
@@ -109,24 +108,41 @@ limit of the row that judges it in CI.
      - 0, 5
    * - supply, analog power (uW)
      - at most 12
-     - 2.36
-     - 2.34
+     - 2.33
+     - 2.31
      - 2.91
    * - supply, power-down current (nA)
      - at most 100
-     - 2.52
-     - 1.71
-     - 2.97
+     - 2.87
+     - 1.98
+     - 3.39
    * - bias_steps, largest overshoot (%)
      - at most 10
-     - not measured
-     - not measured
-     - not measured
+     - 1.75
+     - 4.39
+     - 0.02
 
-Every block works at every crossing, and every figure that was measured meets
-its row. The bias_steps testbench refused its first step at all three
-crossings, because V_S was still settling before it: in the 20 us before the
-load step at 80 us, V_S moved by 0.18 mV (fast_low_supply), against a step of
-2.8 mV, and the testbench asks for a step 100 times larger than what moves
-before it. Its other five steps were therefore not run either. The testbench
-needs a later or larger first step, and the item stands in signoff/pending.
+Every block works at every crossing, and every figure meets its row.
+
+3 Mended at the crossings
+-------------------------
+
+The bias_steps testbench first refused its first step at all three crossings
+(netlist B), because V_S was still settling before it: in the 20 us before
+the load step at 80 us, V_S moved by 0.18 mV at fast_low_supply, against a
+step of 2.8 mV, and the testbench asks for a step 100 times larger than what
+moves before it. The steps now come later and the first is larger: RST is
+held for 300 us, the V_S load step of 300 nA comes at 160 us and the IREF
+step at 200 us.
+
+The testbench then ran at every crossing (netlist D), and the PA start-up
+loop overshot by 10.9 % at slow_low_rc (6.5 % at fast_low_supply, 0.8 % at
+fast_high_rc) against the row's 10 %: the low capacitance corner takes
+compensation away from a loop whose phase margin is set by the 2.9 pF MIM on
+its output. That capacitor is now 3.9 pF (44 x 44 um), which gives the
+figures above and 0.43, 1.10 and 0.41 % at typical, slow and fast
+(`signoff sim signoff/hazlo.toml bias_steps`). The PA start-up loop settles
+within 16 us of the step at every crossing, inside the 50 us of RST. The
+other figures of the table did not move by more than their last digit
+between netlists D and E, except cmfb_step, which read 0.21, 0.02 and 2.97
+% on netlist B.

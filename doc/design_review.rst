@@ -147,11 +147,15 @@ The findings and their coverage are listed in the following table.
        junctions see almost no voltage; the switches sit in deep n-well
        pockets in the layout.
      - qfg_drift testbench at the fast corner (row qfg_drift, 0.2 mV in
-       100 ms). At reltol 1e-4 it read 74 mV with these switches and 70 mV
-       with their bodies on AVSS, and at reltol 1e-5 11 mV (schematic), so
-       most of the reading is the solver's charge error on the floating
-       gates, not switch leakage. The testbench runs at 1e-5, and the row is
-       pending with its figure.
+       100 ms). Its first form read the gate voltages, which hold the
+       solver's charge error (74 mV at reltol 1e-4, 11 mV at 1e-5). It now
+       reads the charge that each off switch moves, from a replica switch
+       driven to the real one's voltages, with gmin counted as the plan's
+       budget asks: 0.81 mV on G00 and up to 4.61 mV on the second stage
+       (`signoff sim`, extracted loop filter). The switches with their
+       bodies on the node are not enough; the fix, two series switches with
+       the middle node held at the gate's voltage, is not built, and the row
+       is pending (note qfg_leakage).
 
 3 Review of the first cut
 -------------------------
@@ -190,7 +194,10 @@ outside CI used the schematic of every cell.
      - Rows first_integrator_overshoot (loop_filter testbench) and
        bias_stability (bias_steps testbench: V_S follower and PA/PB boost
        amplifier stepped during and after RST).
-     - Both rows in CI at every corner.
+     - Both rows in CI at every corner; bias_steps also at the three
+       crossings, where the PA start-up loop rang 10.9 % at slow_low_rc
+       and its compensation went from 2.9 to 3.9 pF ("Blocks at the
+       crossings of the ranges").
    * - D4
      - The bit streams came from latches that the solver could flip.
      - The density code fails any period in which DOUT at the sampling edge

@@ -10,9 +10,21 @@ Long runs of the modulator
 
 The runs below take from half an hour to several hours on one thread, so
 they are made by the make targets of tb/long.toml and not in CI. Each uses
-the schematic of every cell, runs at reltol 1e-4, and samples DOUT at the
-falling CLK edges with the density code of the CI testbenches. The cells
-changed while they ran, so the table names the netlist of each run.
+the schematic of every cell and samples DOUT at the falling CLK edges with
+the density code of the CI testbenches. The cells changed while they ran, so
+the table names the netlist of each run.
+
+Runs on netlists A to C were made at reltol 1e-4. At that tolerance the
+solver loses the charge of the floating QFG gates at a steady rate (Section
+3), so runs on netlists D and E use reltol 1e-5 with trtol 70: Newton's iteration
+stops ten times tighter, while the truncation-error test stays where reltol
+1e-4 and the default trtol of 7 put it. On 3 ms of the sine at typical this
+took 467 s against 420 s at 1e-4 with the same number of time points (1e-5
+with the default trtol took 730 s). Read from the gate voltages over 1 to 3
+ms at +40 nA at the fast corner (the earlier form of the qfg_drift testbench),
+the worst QFG pair drifted 8.8 mV per 100 ms at 1e-5 with trtol 70, 7.2 mV at
+1e-5 with the default trtol, and 72 mV at 1e-4 (the last two with gmin at
+1e-15, which changed nothing at 1e-4).
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +38,17 @@ changed while they ran, so the table names the netlist of each run.
    * - B
      - as A
      - 8.8 um
-   * - C (the committed cells)
+   * - C
      - nfet_01v8 40/5 with 19 x 19 um inputs, C1 54.5 um
+     - 8.8 um
+   * - D
+     - as C, with I_T21 and I_C2 at 3 and 10 units of the second-stage
+       source in place of 4 and 11 (a near 2.7)
+     - 8.8 um
+   * - E (the committed cells)
+     - as D, with 3.9 pF in place of 2.9 pF on the output of the PA start-up
+       amplifier, which acts only while RST is high ("Blocks at the
+       crossings of the ranges", Section 3)
      - 8.8 um
 
 Every netlist has the reset switches' bodies on the nodes that they short and
@@ -46,27 +67,47 @@ whole record.
 .. list-table::
    :header-rows: 1
 
-   * - Run (netlist A)
-     - Typical
-     - Slow
+   * - Run
+     - Netlist A, typical
+     - Netlist A, slow
+     - Netlist D, typical
+     - Netlist D, slow
    * - Density error at +90 nA, -90 nA (%FS)
      - -0.33, +0.11
      - -0.19, -0.08
+     - +0.41, -0.43
+     - +0.58, -0.70
    * - Burst: periods with the detector acting
+     - 10
+     - 10
      - 10
      - 10
    * - Burst: longest run of equal bits
      - 56
      - 53
+     - 56
+     - 53
    * - Burst: back within 0.05 of the density after the burst (ms)
+     - 0.83
+     - 0.77
      - 0.83
      - 0.77
    * - Burst: spread after that
      - 0.049
      - 0.043
+     - 0.032
+     - 0.032
    * - Burst: density error at +40 nA after the burst (%FS)
      - -0.68
      - -0.53
+     - +0.52
+     - +0.56
+
+Netlist A ran at reltol 1e-4 and netlist D at 1e-5 with trtol 70 (Section
+1), both from `make range` (build/long/range). The density errors on netlist
+D lie within +-0.7 %FS and change sign with the input, as a gain error of
+the loop would, where netlist A's did not; the difference between the two
+runs was not traced further.
 
 The loop converts at +-90 nA with no lock-up and no clear. At +150 nA it
 saturates, the detector clears the states twice (five periods each), and the

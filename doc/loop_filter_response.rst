@@ -27,8 +27,14 @@ delay (tau/T), leak0 and the overshoot of the first state over its trend.
 
 The table gives the figures at each corner, from the loop_filter testbench
 on the extracted loop filter in `signoff run signoff/hazlo_loop_filter.toml`
-(the command that CI runs). Each is the mean over four pulse times; the first value is at
-0 nA and the second at +40 nA.
+(the command that CI runs). Each is the mean over the pulse times that
+were kept, four at 0 nA and up to six at +40 nA; the first value is at 0 nA
+and the second at +40 nA. A pulse whose comparator decides otherwise than
+the reference's in its first six periods is left out. With four pulse times
+at +40 nA, the first run after the change of I_T21 kept only two, and their
+mean read an overshoot of 18 % at typical, because two pulse times do not
+average out the swing of the state's gain along the bit pattern; with six,
+all six were kept and it read 1.1 %.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +86,10 @@ input node's time constant is C_node nU_T / (w I), which at a node current of
 60 nA is about 0.25 T (lag testbench), and the mirror adds its own pole inside
 the first integrator. The comparator's t_d of 52 to 151 ns adds at most
 0.015 T. The direct-path coefficient was raised above 1.5 by setting
-I_T20 / I_T21 = 1.75, so that the zero of H(s) takes up part of that lag and
-the loop wakes up in time (note wakeup_spread). A negative leak is a slow
+I_T20 / I_T21 = 1.75 (7 and 4 units of the second-stage sources), so that the
+zero of H(s) takes up part of that lag and the loop wakes up in time (note
+wakeup_spread), and then to about 2.7 by I_T20 / I_T21 = 7 / 3 for the SNDR
+(Section 3). A negative leak is a slow
 growth of the first state after the pulse, which the first integrator's own
 local loop and the state-1 CMFB leave; its cause was not isolated further.
 The 1-bit quantiser reads only the sign of the comparator input, so k
@@ -175,5 +183,43 @@ The excess delay costs most: 0.35 T alone takes 15 dB from the
 specification's loop, and the realised a of about 2.05 gives 3 dB of it back.
 The growth of the first state costs another 2 dB. At the fast corner the
 realised figures leave 52.6 dB, under the specification's 54 dB, with no
-device noise. Raising a to about 2.5 (I_T20 / I_T21 near 2.3) gives 60.9 dB
-and a wake-up at the floor, which is the next change for the SNDR.
+device noise. Raising a to about 2.5 gave 60.9 dB in one run and a wake-up
+at the floor.
+
+One run of the ideal loop is one trajectory, and its SNDR moves by 2 to 3 dB
+with small changes of the figures: the same loop at a = 2.5 reads 60.87 dB
+with a leak of -0.018 and 57.43 dB with -0.019. The runs below, with a
+delay of 0.35 T, show the trend over a that the change follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - a
+     - SNDR (dB), leak -0.018
+     - leak -0.019
+     - leak 0
+   * - 2.05
+     - 56.48
+     - 56.16
+     - 58.38
+   * - 2.5
+     - 60.87
+     - 57.43
+     - 61.59
+   * - 2.75
+     - 61.50
+     - 60.16
+     - 64.44
+   * - 3.0
+     - 63.20
+     - 63.39
+     - 63.97
+
+The second-stage sources went from I_T20 / I_T21 = 7 / 4 to 7 / 3 units, and
+the loop_filter testbench then read a = 2.75 at 0 nA and 2.71 at +40 nA at
+typical (`signoff sim signoff/hazlo_loop_filter.toml loop_filter --corner
+typical`, extracted loop filter), with the delay, the leak and the first
+state's overshoot unchanged; the table of Section 1 gives every corner. The
+ideal loop at a = 2.75, a delay of 0.35 T and a leak of -0.019 reads 60.16
+dB and at a delay of 0.37 T 59.78 dB. The transistor sine runs at the new
+figures are in "Long runs of the modulator", Section 4.

@@ -3,23 +3,25 @@ HAZLO bias block step responses
 * bias_steps.spice   V_S follower and PA/PB boost amplifier steps
 * ------------------------------------------------------------------------------
 * The bias block drives the loop filter, CMFB and a held DAC, as in the
-* modulator. RST is held for 220 us so that each loop is stepped with the
+* modulator. RST is held for 300 us so that each loop is stepped with the
 * boost on and the states on V_S, and again after the ties open, when PA and
-* PB are plain diode mirrors.
+* PB are plain diode mirrors. The first step comes 160 us after EN: V_S still
+* moved by 0.18 mV in the 20 us before a step at 80 us at the fast corner with
+* a low supply, more than a hundredth of the step.
 
 vavdd avdd 0 {vdd}
 
 ven   en_src   0 pwl(0 0 1u 0 1.005u {vdd})
-vrst  rst_src  0 pwl(0 0 1u 0 1.005u {vdd} 220u {vdd} 220.005u 0)
-vtie  tie_src  0 pwl(0 {vdd} 224u {vdd} 224.005u 0)
-vtieb tieb_src 0 pwl(0 0 224u 0 224.005u {vdd})
+vrst  rst_src  0 pwl(0 0 1u 0 1.005u {vdd} 300u {vdd} 300.005u 0)
+vtie  tie_src  0 pwl(0 {vdd} 304u {vdd} 304.005u 0)
+vtieb tieb_src 0 pwl(0 0 304u 0 304.005u {vdd})
 ren   en_src   en   1k
 rrst  rst_src  rst  1k
 rtie  tie_src  tie  1k
 rtieb tieb_src tieb 1k
 
 * CLR and TIE as the comparator block makes them: high through power-down
-vclr clr_src 0 pwl(0 {vdd} 220u {vdd} 220.005u 0)
+vclr clr_src 0 pwl(0 {vdd} 300u {vdd} 300.005u 0)
 rclr clr_src clr 1k
 
 * DAC held into INP
@@ -35,14 +37,15 @@ csp inp 0 0.25p
 csn inn 0 0.25p
 
 * IREF, 2 % up during RST and back down after it
-iref 0 iref pwl(0 0 1u 0 1.005u 100n 120u 100n 120.1u 102n 480u 102n 480.1u 100n)
+iref 0 iref pwl(0 0 1u 0 1.005u 100n 200u 100n 200.1u 102n 560u 102n 560.1u 100n)
 rref iref 0 1g
 cref iref 0 1p
 
 * Load step on V_S (bench only). The follower's tail is about 100 times
-* larger during RST than after it, so each phase gets a step of a few
-* percent of its own tail. The source's 1 GOhm draws about 1 nA throughout.
-ivs vs 0 pwl(0 0 80u 0 80.1u 100n 115u 100n 115.1u 0 400u 0 400.1u 2n)
+* larger during RST than after it, so each phase gets a step of 5 to 12 %
+* of its own tail over the corners. The source's 1 GOhm draws about 1 nA
+* throughout.
+ivs vs 0 pwl(0 0 160u 0 160.1u 300n 195u 300n 195.1u 0 480u 0 480.1u 2n)
 rvs vs 0 1g
 cvs vs 0 0.25p
 
@@ -68,13 +71,13 @@ bsn inn 0 i = 0.5*v(servo)
 .control
 set num_threads=1
 save v(vs) v(xbias.pa) v(xbias.pb)
-tran 100n 780u
+tran 100n 860u
 
 * steps
 set tests = ( vs_rst pa_rst   pb_rst   vs_run pa_run   pb_run   )
 set nodes = ( vs     xbias.pa xbias.pb vs     xbias.pa xbias.pb )
-compose starts values 80e-6  120e-6 120e-6 400e-6 480e-6 480e-6
-compose ends   values 114e-6 220e-6 220e-6 480e-6 780e-6 780e-6
+compose starts values 160e-6 200e-6 200e-6 480e-6 560e-6 560e-6
+compose ends   values 194e-6 300e-6 300e-6 560e-6 860e-6 860e-6
 
 * A failed measure reads zero, so every window must lie inside the run.
 let t_last = vecmax(time)

@@ -13,7 +13,8 @@ HAZLO loop filter response around a running modulator
 * The pulse is 0.2 nA differential for one period from a rising CLK edge, 30
 * or more periods after RST falls. At 0 nA the bit pattern repeats every four
 * periods and four pulse times cover it; at +40 nA it does not repeat and
-* four pulse times are averaged. One slice at 0 nA gets 0.4 nA, to show
+* six pulse times are averaged, because a pulse whose comparator decides
+* otherwise than the reference's is left out. One slice at 0 nA gets 0.4 nA, to show
 * that the response is linear. tools/loop_response.tcl defines the figures,
 * and its -height must equal pulse in nA.
 
@@ -92,6 +93,10 @@ xc40 clk en rst clr40 tie40 tieb40 q40 qb40 dout_c40 clr_c40 tie_c40 tieb_c40 q_
 +    x1p_c40 x1n_c40 x2p_c40 x2n_c40 slice sense=40n start=375u height={pulse}
 xd40 clk en rst clr40 tie40 tieb40 q40 qb40 dout_d40 clr_d40 tie_d40 tieb_d40 q_d40 qb_d40
 +    x1p_d40 x1n_d40 x2p_d40 x2n_d40 slice sense=40n start=385u height={pulse}
+xe40 clk en rst clr40 tie40 tieb40 q40 qb40 dout_e40 clr_e40 tie_e40 tieb_e40 q_e40 qb_e40
++    x1p_e40 x1n_e40 x2p_e40 x2n_e40 slice sense=40n start=395u height={pulse}
+xf40 clk en rst clr40 tie40 tieb40 q40 qb40 dout_f40 clr_f40 tie_f40 tieb_f40 q_f40 qb_f40
++    x1p_f40 x1n_f40 x2p_f40 x2n_f40 slice sense=40n start=405u height={pulse}
 
 * ------------------------------------------------------------------------------
 * Run
@@ -101,7 +106,7 @@ xd40 clk en rst clr40 tie40 tieb40 q40 qb40 dout_d40 clr_d40 tie_d40 tieb_d40 q_
 set num_threads=1
 set numdgt=12
 set zero = ( a0 b0 c0 d0 w0 )
-set forty = ( a40 b40 c40 d40 )
+set forty = ( a40 b40 c40 d40 e40 f40 )
 
 save v(clk)
 foreach copy r0 r40 $zero $forty
