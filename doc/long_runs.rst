@@ -123,7 +123,9 @@ in CI, extracted loop filter), against 2.9 to 3.1 us at 60 nA.
 `make margin` runs +39 nA and +41 nA at every corner, and 1100 periods at
 +40 nA at typical. The table gives the wake-up after EN and the spread (the
 largest distance of a 64-period running mean from the density after
-wake-up), whose row is 0.045.
+wake-up), whose row is 0.045. The netlist E runs were made with the same
+two commands as the make target, at once (build/long/margin and
+build/long/dc_long).
 
 .. list-table::
    :header-rows: 1
@@ -138,19 +140,39 @@ wake-up), whose row is 0.045.
      - 0.719, 0.021
      - 0.659, 0.020
      - 0.709, 0.039
+   * -
+     - E
+     - 0.679, 0.020
+     - 0.679, 0.020
+     - 0.679, 0.019
    * - +41 nA: wake-up (ms), spread
      - B
      - 0.709, 0.032
      - 0.669, 0.031
      - 0.659, 0.033
+   * -
+     - E
+     - 0.669, 0.022
+     - 0.669, 0.022
+     - 0.669, 0.023
    * - +39 nA, +41 nA: density error (%FS)
      - B
      - -0.49, -0.46
      - -0.36, -0.39
      - -0.72, -0.51
+   * -
+     - E
+     - +0.50, +0.53
+     - +0.52, +0.55
+     - +0.44, +0.42
    * - +40 nA, 1100 periods: wake-up (ms), spread
      - C
      - 4.189, 0.032
+     -
+     -
+   * -
+     - E
+     - 0.679, 0.038
      -
      -
    * - +40 nA, 1100 periods: density error over the last 256 periods (%FS)
@@ -158,19 +180,24 @@ wake-up), whose row is 0.045.
      - -2.56
      -
      -
+   * -
+     - E
+     - +1.30
+     -
+     -
 
-Over +39 and +41 nA every spread stays under the row's 0.045, the largest
-being 0.039 at fast, and every wake-up is at most 0.72 ms. The long run at
-+40 nA does not hold its density: at 11 ms it reads -2.56 %FS, against
--0.36 %FS at 3.7 ms in modulator_dc, and a window near 4.1 ms leaves the band
-by the final density, so the wake-up moves to 4.19 ms. The qfg_drift
-testbench shows the reason. At reltol 1e-4 the floating gates on the input
-nodes lose charge to the solver's error at a steady rate, 66 to 74 mV of
-p - n difference per 100 ms at the fast corner, and ten times less at
-reltol 1e-5. A density that moves over milliseconds is therefore, at least
-in large part, an error of the simulation at this tolerance. The long runs
-need reltol 1e-5 (about twice the run time, not made yet) before they can
-judge the circuit.
+On netlist E every spread over +39 and +41 nA stays at 0.023 or less
+against the row's 0.045, and every wake-up is 0.669 or 0.679 ms. The long
+run on netlist C, at reltol 1e-4, did not hold its density: at 11 ms it read
+-2.56 %FS against -0.36 %FS at 3.7 ms in modulator_dc, and a window near
+4.1 ms left the band, so the wake-up moved to 4.19 ms. The same run on
+netlist E, at reltol 1e-5 with trtol 70, wakes up at 0.679 ms and keeps its
+spread at 0.038 over all 1100 periods, but its last 256 periods still read
++1.30 %FS. At 1e-5 the solver still moves the worst QFG pair by 5 to 9 mV
+per 100 ms at the fast corner (Section 1), up to 1 mV on a first-stage gate
+in 11 ms, and 1 mV there is about 3 nA at the input, or 3 %FS; so this
+figure, too, may be largely the solver's. It was not run at a tighter
+tolerance.
 
 4 Sine at -3 dBFS
 -----------------
