@@ -36,11 +36,11 @@ schematic is named (`signoff sim` runs of the same testbenches).
      - Status
    * - Power
      - about 6 uW, limit 12 uW
-     - 2.65 uW (supply, typical)
+     - 2.60 uW (supply, typical)
      - met
    * - Offset, abs(mean) + 3 sigma
      - 6 nA, limit 8 nA
-     - -8.96 to +7.21 nA on the extracted loop filter (offset, 16 seeds)
+     - -8.97 to +7.22 nA on the extracted loop filter (offset, 16 seeds)
      - not met; three attempts are recorded in "Offset shares"
    * - Systematic offset
      - under 0.3 nA
@@ -49,11 +49,11 @@ schematic is named (`signoff sim` runs of the same testbenches).
      - not met by the mean
    * - DC density error at typical
      - 1 %FS
-     - -0.42 and +0.28 %FS (modulator_dc)
+     - -0.33 and +0.30 %FS (modulator_dc)
      - met
    * - DC density error at every corner
      - 2 %FS
-     - -0.33 / +0.13 (slow) and -0.24 / +0.04 %FS (fast)
+     - -0.27 / +0.14 (slow) and -0.02 / +0.02 %FS (fast)
      - met
    * - Wake-up
      - 0.8 ms
@@ -61,12 +61,12 @@ schematic is named (`signoff sim` runs of the same testbenches).
      - met
    * - Input-node lag
      - 0.1 T
-     - 2.85 to 3.08 us (0.29 to 0.31 T) at a node current of 60 nA (lag)
+     - 2.84 to 3.08 us (0.28 to 0.31 T) at a node current of 60 nA (lag)
      - not met; the raised direct-path coefficient takes it up
        ("Realised loop filter"), and the model is to carry the measured lag
    * - QFG drift between halves in 100 ms
      - 0.2 mV
-     - 0.81 mV on the first stage (2.3 nA at the input) and 4.61 mV on the
+     - 0.49 mV on the first stage (1.4 nA at the input) and 4.61 mV on the
        second, gmin included, at the fast corner (qfg_drift, from the
        charge that each off switch moves)
      - not met; the fix is in note qfg_leakage and is not built

@@ -151,8 +151,8 @@ The findings and their coverage are listed in the following table.
        solver's charge error (74 mV at reltol 1e-4, 11 mV at 1e-5). It now
        reads the charge that each off switch moves, from a replica switch
        driven to the real one's voltages, with gmin counted as the plan's
-       budget asks: 0.81 mV on G00 and up to 4.61 mV on the second stage
-       (`signoff sim`, extracted loop filter). The switches with their
+       budget asks: 0.49 mV on G00 and up to 4.61 mV on the second stage
+       (CI, extracted loop filter). The switches with their
        bodies on the node are not enough; the fix, two series switches with
        the middle node held at the gate's voltage, is not built, and the row
        is pending (note qfg_leakage).
@@ -229,7 +229,8 @@ outside CI used the schematic of every cell.
      - stress testbench in CI at every corner (rows stress_run,
        stress_decisions, stress_headroom, stress_overload); the overload
        testbench and its rows; `make sine`, recorded in "Long runs of the
-       modulator".
+       modulator" (two attempts; the SNDR is pending, and the third
+       attempt, with a raised to 2.75 and reltol 1e-5, is still to run).
    * - D8
      - The agreement row cannot tell a fitted model from an ideal one.
      - The agreement bench is to print the ideal model's figure beside the

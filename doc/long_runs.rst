@@ -265,8 +265,20 @@ second half is worse. That is the drift that the dc_long run and the
 qfg_drift testbench show at reltol 1e-4 (Section 3), so the next sine runs
 must use reltol 1e-5. The ideal loop with the realised loop filter gives
 56.5, 57.3 and 52.6 dB at typical, slow and fast ("Realised loop filter",
-Section 3), so the loop filter itself leaves no margin at fast either: the
-third attempt raises a to about 2.5 (I_T20 / I_T21 near 2.3), which the same
-ideal loop puts at 60.9 dB. The SNDR stands in signoff/pending with these
-figures. `make sine` also failed to draw its plots on this machine, because
-gnuplot was not installed; the figures above are printed before the plot.
+Section 3), so the loop filter itself leaves no margin at fast either. The
+SNDR stands in signoff/pending with these figures. `make sine` also failed
+to draw its plots on this machine then, because gnuplot was not installed;
+the figures above are printed before the plot.
+
+The third attempt raises a to 2.75 at 0 nA (I_T20 / I_T21 = 7 / 3, netlist
+D), which the ideal loop puts at 59.8 to 60.2 dB with the delays of the
+typical and fast corners, and runs at reltol 1e-5 with trtol 70 (Section 1).
+At that tolerance a corner takes about 3.6 hours of one core. Its first run
+was started with gnuplot installed, but the CI run that shared the machine
+with it timed out in modulator_dc (the hour of that testbench ran out with
+six other runs on the cores), and both were stopped with the sine runs
+about half done; CI then ran alone. The third attempt's figures are
+therefore not recorded yet. Over the same netlist the stress testbench
+holds at fast (headroom 0.206 V, no detector action) and modulator_dc at
+typical reads -0.34 and +0.31 %FS with a spread of 0.041 (`signoff sim`,
+extracted loop filter).

@@ -34,7 +34,9 @@ the reference's in its first six periods is left out. With four pulse times
 at +40 nA, the first run after the change of I_T21 kept only two, and their
 mean read an overshoot of 18 % at typical, because two pulse times do not
 average out the swing of the state's gain along the bit pattern; with six,
-all six were kept and it read 1.1 %.
+all six were kept and it read 1.1 % (both `signoff sim` at typical, before
+the PA start-up capacitor changed). The table comes from the CI run that
+the README quotes.
 
 .. list-table::
    :header-rows: 1
@@ -46,35 +48,40 @@ all six were kept and it read 1.1 %.
      - Fast
    * - k at 0 nA (mV per period and nA)
      -
-     - 0.118
-     - 0.099
-     - 0.134
+     - 0.090
+     - 0.075
+     - 0.103
    * - a
      - 1.5
-     - 2.05, 1.94
-     - 2.06, 2.01
-     - 2.07, 1.98
+     - 2.75, 2.73
+     - 2.83, 2.82
+     - 2.74, 2.73
    * - Excess delay tau (T)
      - 0
-     - 0.35, 0.32
-     - 0.32, 0.31
-     - 0.37, 0.34
+     - 0.35, 0.35
+     - 0.34, 0.34
+     - 0.37, 0.38
    * - Leak per period
      - 0
-     - -0.018, -0.024
-     - -0.020, -0.025
-     - -0.019, -0.023
+     - -0.019, -0.019
+     - -0.019, -0.019
+     - -0.019, -0.020
    * - First-state overshoot (%)
      -
-     - 2.7, 0.4
-     - 3.4, 0.5
-     - 3.1, 0.1
+     - 2.7, 2.4
+     - 2.5, 1.9
+     - 3.1, 2.7
+
+With I_T20 / I_T21 = 7 / 4, before the change of Section 3, the same
+testbench read k = 0.118, 0.099 and 0.134, a = 2.05 / 1.94, 2.06 / 2.01 and
+2.07 / 1.98, delays of 0.31 to 0.37 T, leaks of -0.018 to -0.025 and
+overshoots of 0.1 to 3.4 % at typical, slow and fast.
 
 The realised loop filter at typical is therefore about
 
 ::
 
-   H(s) = k (1 + 2.05 sT) exp(-0.35 sT) / (sT (sT - 0.018))
+   H(s) = k (1 + 2.75 sT) exp(-0.35 sT) / (sT (sT - 0.019))
 
 against the specification's (1 + 1.5 sT)/(sT)^2.
 

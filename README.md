@@ -47,12 +47,10 @@ high), after which the loop starts again.
 
 ## 2 Results
 
-The figures below come from two CI runs (`make test`: `signoff run` on
-signoff/hazlo.toml and signoff/hazlo_loop_filter.toml) on clean clones with
-the same cells and layout. The first ran beside other simulations, and its
-modulator_dc and reset_release runs passed their 30-minute limit; the
-figures of the other testbenches come from it. The second, with an hour
-allowed, gave the modulator_dc and reset_release figures.
+The figures below come from one CI run (`make test`: `signoff run` on
+signoff/hazlo.toml and signoff/hazlo_loop_filter.toml at once) on a clean
+clone with an empty HOME and nothing else running on the 8 cores. It took 52 minutes (3130 s); its
+longest run was modulator_dc at typical, 41 minutes on one thread.
 Every testbench of both configurations simulates the loop filter as drawn and
 extracted (capacitance only); the CMFB, comparator, DAC, bias block and
 overload detector are schematics with estimated wire loads. Rows of the
@@ -61,48 +59,48 @@ A row marked pending stands in signoff/pending with its reason.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| DC density error at +40 nA / -40 nA (modulator_dc) | ±3 %FS | -0.42 / +0.28 %FS | -0.33 / +0.13 %FS | -0.24 / +0.04 %FS |
+| DC density error at +40 nA / -40 nA (modulator_dc) | ±3 %FS | -0.33 / +0.30 %FS | -0.27 / +0.14 %FS | -0.02 / +0.02 %FS |
 | Wake-up at +40 nA (modulator_dc) | ≤ 1.0 ms (stretch 0.8) | 0.679 ms | 0.669 ms | 0.679 ms |
-| Offset, mean ± 3 sigma of 16 seeds (offset) | ±8 nA | not read (pending) | | |
-| Analog power at 1.8 V (supply) | ≤ 12 uW | 2.65 uW | | |
-| Power-down current at 70 C (supply) | ≤ 100 nA | | | 3.68 nA |
-| CMFB overshoot, +20 % common-mode step (cmfb_step) | ≤ 10 % | 0.02 % | 0.02 % | 0.06 % |
+| Offset, mean ± 3 sigma of 16 seeds (offset) | ±8 nA | -8.97 to +7.22 nA (pending) | | |
+| Analog power at 1.8 V (supply) | ≤ 12 uW | 2.60 uW | | |
+| Power-down current at 70 C (supply) | ≤ 100 nA | | | 3.67 nA |
+| CMFB overshoot, +20 % common-mode step (cmfb_step) | ≤ 10 % | 0.02 % | 0.01 % | 0.06 % |
 | SNDR, model | ≥ 54 dB | not built (pending) | | |
 | Model against transistors | ±1 %FS | not built (pending) | | |
 | CIC function, reset, slack, routing | | not built (pending) | | |
-| Density, DOUT forced high minus low during RST (reset_release) | ±1 %FS | +0.13 %FS | +0.05 %FS | +0.06 %FS |
-| Wake-up spread after wake-up (modulator_dc) | ≤ 0.045 | 0.042 | 0.041 | 0.040 |
+| Density, DOUT forced high minus low during RST (reset_release) | ±1 %FS | +0.02 %FS | +0.27 %FS | -0.02 %FS |
+| Wake-up spread after wake-up (modulator_dc) | ≤ 0.045 | 0.041 | 0.040 | 0.038 |
 | I_DAC against IREF (dac) | ±1.5 % | -0.25 % | -0.55 % | +0.05 % |
 | V(IREF) (dac) | ≤ 0.5 V | 0.40 V | 0.45 V | 0.33 V |
 | DAC-edge spread, 10 uV to 100 mV (comparator) | ≤ 5 ns | 0.10 ns | 0.10 ns | 0.13 ns |
 | Q-edge spread, both directions (comparator) | ≤ 5 ns | 0.84 ns | 1.44 ns | 0.63 ns |
 | Latch delay t_d (comparator) | ≤ 200 ns | 82 ns | 151 ns | 52 ns |
 | Wrong decisions, failed reset checks (comparator) | 0 | 0, 0 | 0, 0 | 0, 0 |
-| Stress at ±90 % of full scale: longest run of equal bits (stress) | ≤ 40 | 38 | 36 | 34 |
+| Stress at ±90 % of full scale: longest run of equal bits (stress) | ≤ 40 | 30 | 32 | 30 |
 | Stress: wrong decisions, detector periods (stress) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Stress: lowest IT node (stress) | ≥ 0.15 V | 0.266 V | 0.340 V | 0.187 V |
-| V_S follower and boost amplifier overshoot (bias_steps) | ≤ 10 % | 3.89 % | 5.49 % | 3.64 % |
+| Stress: lowest IT node (stress) | ≥ 0.15 V | 0.304 V | 0.353 V | 0.204 V |
+| V_S follower and boost amplifier overshoot (bias_steps) | ≤ 10 % | 0.43 % | 1.10 % | 0.41 % |
 | Overload clear at the Nth equal bit, ones / zeros (overload) | 42 to 80 | 56 / 56 | 52 / 52 | 58 / 58 |
 | Overload: false clears, periods of the clear (overload) | 0, 4 to 7 | 0, 5 | 0, 5 | 0, 5 |
-| QFG p - n drift in 100 ms at +40 nA (qfg_drift) | ≤ 0.2 mV | | | not read (pending) |
-| First-integrator overshoot after a pulse (loop_filter) | ≤ 10 % | 2.72 % | 3.39 % | 3.08 % |
-| Doubled pulse against twice the single one (loop_filter) | ≤ 1 % | 0.02 % | 0.02 % | 0.10 % |
-| Input node time constant at 60 nA (lag) | ≤ 4 us | 2.85 us | 2.92 us | 3.08 us |
+| QFG p - n drift in 100 ms at +40 nA (qfg_drift) | ≤ 0.2 mV | | | 4.61 mV (pending) |
+| First-integrator overshoot after a pulse (loop_filter) | ≤ 10 % | 2.73 % | 2.51 % | 3.08 % |
+| Doubled pulse against twice the single one (loop_filter) | ≤ 1 % | 0.06 % | 0.01 % | 0.09 % |
+| Input node time constant at 60 nA (lag) | ≤ 4 us | 2.84 us | 2.91 us | 3.08 us |
 
 The drawn loop filter measures 98978 um^2 with 4107 fF of extracted wiring.
-The second CI run had not finished when this table was written: the offset
-samples, stress and qfg_drift were still running, so those cells read "not
-read", and its wall time is not recorded here. The extracted modulator_dc
-run takes about 30 minutes on one thread. Before CI, `signoff sim` of the
-offset testbench on the extracted loop filter read -8.96 to +7.21 nA over 16
-seeds, and qfg_drift on the schematic read 11 mV over 1 to 6 ms at reltol
-1e-5.
+The offset row reads -8.97 to +7.22 nA and stays pending after three
+recorded attempts ("Offset shares"). The qfg_drift testbench reads the charge
+that each off reset switch moves, gmin included: 0.49 mV on the first stage
+(1.4 nA at the input) and up to 4.61 mV on the second, against 0.2 mV; note
+qfg_leakage gives the cause and the fix, which is not built yet.
 
 Outside CI, on the schematic, the modulator at -3 dBFS reached 50.4, 48.8
-and 29.9 dB SNDR at typical, slow and fast with no device noise, and the
-transistor SNDR is pending; "Long runs of the modulator" gives these runs,
-the ends of the input range (usable to ±90 nA) and the wake-up margin, and
-"Blocks at the crossings of the ranges" the crossings.
+and 29.9 dB SNDR at typical, slow and fast with no device noise in the
+second of two recorded attempts, and the transistor SNDR is pending; the
+third attempt, with the direct-path coefficient raised to 2.75, is still to
+run. "Long runs of the modulator" gives these runs, the ends of the input
+range (usable to ±90 nA) and the wake-up margin, and "Blocks at the crossings
+of the ranges" the crossings.
 
 ## 3 Pins
 
