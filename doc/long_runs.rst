@@ -24,7 +24,7 @@ with the default trtol took 730 s). Read from the gate voltages over 1 to 3
 ms at +40 nA at the fast corner (the earlier form of the qfg_drift testbench),
 the worst QFG pair drifted 8.8 mV per 100 ms at 1e-5 with trtol 70, 7.2 mV at
 1e-5 with the default trtol, and 72 mV at 1e-4 (the last two with gmin at
-1e-15, which changed nothing at 1e-4).
+1e-15; with the default gmin the 1e-4 reading was 74 mV on netlist C).
 
 .. list-table::
    :header-rows: 1
@@ -275,9 +275,9 @@ D), which the ideal loop puts at 59.8 to 60.2 dB with the delays of the
 typical and fast corners, and runs at reltol 1e-5 with trtol 70 (Section 1).
 At that tolerance a corner takes about 3.6 hours of one core. Its first run
 was started with gnuplot installed, but the CI run that shared the machine
-with it timed out in modulator_dc (the hour of that testbench ran out with
-six other runs on the cores), and both were stopped with the sine runs
-about half done; CI then ran alone. The third attempt's figures are
+with it timed out in modulator_dc (the hour of that testbench ran out while
+the three sine runs and the other CI runs shared the eight cores), and both
+were stopped with the sine runs about half done; CI then ran alone. The third attempt's figures are
 therefore not recorded yet. Over the same netlist the stress testbench
 holds at fast (headroom 0.206 V, no detector action) and modulator_dc at
 typical reads -0.34 and +0.31 %FS with a spread of 0.041 (`signoff sim`,
