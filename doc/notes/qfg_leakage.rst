@@ -90,5 +90,16 @@ the same unit capacitors and its wiring extracted with the gate's. A buffer
 from the gate in place of the replica would need an offset well under 1 mV
 between the halves, which small devices do not give without auto-zeroing.
 
+A scratch ngspice deck (not kept in the repository) checked this on one
+gate at ff and 70 C: a 0.5 pF gate with w = 1/3 on its node, the node
+stepped by 30 mV after the switches open, the drift read over the next
+100 ms at reltol 1e-6 (an isolated floating node in the same deck drifted
+by 0.0 mV). One switch let the gate drift 9.84 mV. Two switches with a
+replica of k = 1, 3, 7 and 14 times the gate's capacitance let it drift
+2.06, 0.98, 0.59 and 0.43 mV, while the replica itself drifted 9.0, 3.9,
+1.8 and 0.9 mV. The reduction is therefore smaller than the estimate above
+at large k, about 23 times at k = 14, and the second stage needs k near 14
+or a larger gate capacitance as well.
+
 The fix changes the loop filter, the CMFB and the drawn layout, and stands
 in signoff/pending until it is built and the testbench shows it.
