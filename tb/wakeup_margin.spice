@@ -69,12 +69,7 @@ cdout_high dout_high 0 20f
 * At the default reltol the solver now and then resolves the comparator's
 * regeneration the wrong way (once with 59 mV at its input), so the
 * modulator benches run ten times tighter.
-* Long runs: Newton at reltol 1e-5 holds the charge of the floating QFG gates
-* (the solver loses 66 to 74 mV of a pair's p - n difference per 100 ms at
-* 1e-4, 5 to 11 mV at 1e-5), and trtol 70 keeps the truncation-error control
-* where reltol 1e-4 with the default trtol of 7 puts it, so a run takes about
-* 11 % longer than at 1e-4 and not twice as long (3 ms of the sine at typical:
-* 467 s against 420 s, with the same number of time points).
+* See sine.spice for the reltol and trtol of the long runs.
 .option method=gear klu reltol=1e-5 trtol=70
 .control
 set num_threads=1
