@@ -18,10 +18,10 @@ bias_steps --schematic`, schematic of every cell). The CI corners read 3.9 to
 Cause
 -----
 
-The start-up amplifier that drives PA while RST is high has its dominant
-pole on its output DA, set by the MIM capacitor CDA of 2.9 pF. The low
-capacitance corner takes about a tenth of that away while the slow devices
-keep the loop's other poles low, so the phase margin drops.
+The start-up amplifier that drives PA while RST is high takes its phase
+margin from the MIM capacitor CDA (2.9 pF) on its output DA. With the MIM at
+its low corner and ss devices that margin was too small. The loop's poles
+were not computed; the runs show only that a larger CDA damps it.
 
 Fix
 ---
