@@ -153,9 +153,12 @@ The findings and their coverage are listed in the following table.
        driven to the real one's voltages, with gmin counted as the plan's
        budget asks: 0.49 mV on G00 and up to 4.61 mV on the second stage
        (CI, extracted loop filter). The switches with their
-       bodies on the node are not enough; the fix, two series switches with
-       the middle node held at the gate's voltage, is not built, and the row
-       is pending (note qfg_leakage).
+       bodies on the node are not enough. The fix, two series switches with
+       the middle node held at the gate's voltage by a replica, was tried on
+       copies of the schematic: it brings G00 to 0.11 mV, but on the second
+       stage its replicas stop IT21 from settling within RST and cut the
+       loop gain by 15 %, so the second stage needs a larger scale first.
+       It is not built, and the row is pending (note qfg_leakage).
 
 3 Review of the first cut
 -------------------------

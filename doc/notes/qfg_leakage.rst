@@ -64,8 +64,8 @@ between the halves. A second-stage gate has only 0.53 pF in all (8.8 um inputs),
 against 2.4 pF on a first-stage gate, so the same gap moves it four times
 further.
 
-Fix, not made yet
------------------
+Fix, not built
+--------------
 
 Even a switch with no channel leakage leaves gmin's share, 1.3 mV on the
 second stage, so a longer or thick-oxide switch cannot meet the row alone.
@@ -101,5 +101,81 @@ replica of k = 1, 3, 7 and 14 times the gate's capacitance let it drift
 at large k, about 23 times at k = 14, and the second stage needs k near 14
 or a larger gate capacitance as well.
 
-The fix changes the loop filter, the CMFB and the drawn layout, and stands
-in signoff/pending until it is built and the testbench shows it.
+Attempts in the loop filter
+---------------------------
+
+The fix was tried in the circuit on copies of the loop filter's schematic
+netlist, with the qfg_drift testbench's replicas moved to the gate-side
+switch (terminals on the gate and the middle node) and the loop_filter
+testbench for its cost. The copies and their testbench edits are scratch
+files, not kept in the repository; the commands were `signoff sim
+signoff/hazlo.toml qfg_drift --corner fast --schematic` and `signoff sim
+signoff/hazlo_loop_filter.toml loop_filter --corner typical --schematic`,
+each once on the committed schematic and once on each copy. On the
+schematic the committed cells read 0.50 mV on G00 and 5.63 mV on G21B, the
+worst pair (against 0.49 and 4.61 mV on the extracted loop filter in CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Drift in 100 ms, fast (mV)
+     - Loop filter at 0 nA, typical
+   * - 1, the committed cells: one switch a gate, its body on the node
+     - G00 0.50, G10B -0.17, G10O -0.25, G20B -5.32, G20O -4.45, G21B
+       -5.63, G21O -3.92, state-2 CMFB 2.23
+     - a 3.13, delay 0.331 T, overshoot 2.39 %, gain 0.0910 mV/nA
+   * - 2, G00 only: two switches, a replica of half the gate's capacitance
+       (13.4 x 13.4 um MIM from INP, 19 x 19 um MIM to AVSS)
+     - G00 0.11, G10B -0.11, G10O -0.17, G20B -4.04, G20O -3.48, G21B
+       -4.30, G21O -3.00, state-2 CMFB 1.68
+     - a 3.12, delay 0.353 T, overshoot 2.63 %, gain 0.0913 mV/nA
+   * - 3, as 2, and every second-stage gate with two switches and a replica
+       of three times its capacitance (15.24 um MIMs from A and B, 3 C_gg to
+       AVSS)
+     - G00 0.09, G10B -0.31, G10O -0.29, G20B 0.04, G20O 0.42, G21B
+       -132, G21O -107, state-2 CMFB 2.06
+     - a 3.91, delay 0.369 T, overshoot 2.38 %, gain 0.0777 mV/nA
+
+In attempt 2 the middle nodes sit 2.7 and 3.6 mV below their gates (P and
+N), from the charge that two switches inject into them against one into the
+gate, and 2.8 and 6.5 mV below INP and INN. The testbench extrapolates the
+rates of 1 to 2 ms, so it leaves out the middle node's own drift: at about
+2.7 pS through the node-side switch and 1.1 pF, the middle nodes move apart
+by about 0.9 mV in 100 ms, which adds about 0.05 mV to G00, so G00 would
+read about 0.16 mV. The replica adds 0.37 pF to INP and INN, and the loop's
+delay grows by 0.022 T. The pairs whose switches did not change moved by 20
+to 37 % between attempts 1 and 2. Part of that is the testbench itself: its
+figure follows the solver's time steps (a rewrite of the deck that changed
+only how the probes are written moved the worst pair from 4.61 to 3.96 mV),
+so figures of different netlists compare to about that much.
+
+Attempt 3 fails at reset before it leaks. Each node IT21 starts at 0 V at EN
+and is charged by I_T21 (about 10 nA) through all the capacitance of the
+gates and replicas shorted to it; the replicas add about 2.7 pF, and at the
+fall of RST (50 us) IT21P was still near 0 V, where the committed cells reach
+0.25 V by 40 us. The G21 gates and their middle nodes were cleared to a
+voltage that the loop leaves, and then stood 0.1 V apart. Even where the
+reset settles (G20), the replicas load X2, INP and IT20 so that the loop
+gain falls by 15 % and a rises from 3.13 to 3.91.
+
+What is left
+------------
+
+The first stage can meet the row with attempt 2 (G00) and the G10 pairs as
+they are, at some cost in delay. The second stage cannot with this stage's
+capacitance and currents: the drift falls as k s^2, where k is the
+replica's size and s the scale of the gate's own capacitance, and 0.1 mV
+on G21B needs k s^2 near 13, that is seven times the capacitance on the
+IT20, IT21 and X2 nets at least (s = 3.6 and k = 1). To keep the reset's
+settling, the integrator's gain and the loop's coefficients, the second
+stage's currents and state capacitors must then scale with it. By estimate
+(not simulated) that is about 0.5 uA more supply current, some 1 uW against
+the 2.60 uW of the CI run and the 12 uW of the specification, and about
+70 pF more MIM (26 pF on the eight gates and their replicas, 42 pF on C2P
+and C2N). That is a redesign of the
+second stage and its layout, not yet made, so the row stands in
+signoff/pending with the figures of attempt 1. The second-stage drift is a
+drift of the loop's coefficients, not of the input: G20B and G20O (G21B and
+G21O) of one half drift by nearly the same amount, and what their integrator
+sees is the difference, 0.5 and 1.9 mV in the CI run.
