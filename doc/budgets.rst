@@ -66,7 +66,7 @@ schematic is named (`signoff sim` runs of the same testbenches).
        ("Realised loop filter"), and the model is to carry the measured lag
    * - QFG drift between halves in 100 ms
      - 0.2 mV
-     - 0.49 mV on the first stage (1.4 nA at the input) and 4.61 mV on the
+     - 0.20 mV on the first stage (0.58 nA at the input) and 4.31 mV on the
        second, gmin included, at the fast corner (qfg_drift, from the
-       charge that each off switch moves)
+       charge that each off switch moves, extracted loop filter)
      - not met; the fix is in note qfg_leakage and is not built

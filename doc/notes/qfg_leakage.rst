@@ -14,10 +14,11 @@ gates' voltages and could not judge the row: a floating node loses charge to
 the solver at a rate set by reltol (66 to 74 mV per 100 ms at 1e-4, 5 to 11
 mV at 1e-5, the same with gmin at 1e-15), so every reading was the solver's.
 The testbench now reads the charge that each off switch moves, from a replica
-switch driven to the real one's voltages (the testbench's header says how).
-With the switches of this revision it reads, at the fast corner with the
-extracted loop filter and the other cells' schematics, in the CI run that the
-README quotes:
+switch driven to the real one's voltages (the testbench's header says how),
+at reltol 1e-5 with trtol 70, averaged from 1 to 4 ms. With the switches of
+this revision it reads, at the fast corner with the extracted loop filter and
+the other cells' schematics (`signoff sim signoff/hazlo.toml qfg_drift
+--corner fast`, the run that CI makes):
 
 .. list-table::
    :header-rows: 1
@@ -26,27 +27,35 @@ README quotes:
      - Drift in 100 ms (mV)
      - gmin's share (mV)
    * - G00
-     - +0.49
-     - +0.19
+     - +0.20
+     - +0.07
    * - G10B, G10O
-     - +0.20, +0.02
-     - +0.06, 0.00
+     - -0.06, -0.17
+     - -0.02, -0.05
    * - G20B, G20O
-     - -4.28, -3.78
-     - -1.40, -1.15
+     - -4.01, -3.46
+     - -1.33, -1.04
    * - G21B, G21O
-     - -4.61, -2.68
-     - -1.42, -0.85
+     - -4.31, -2.97
+     - -1.34, -0.91
    * - state-1 CMFB, state-2 CMFB
-     - -0.08, +1.84
-     - -0.02, +0.57
+     - +0.02, +1.72
+     - +0.01, +0.54
 
-The worst first-stage pair, G00, is 1.4 nA at the input (1 mV is 110 nA / n
-U_T = 2.9 nA at 70 C). The second-stage pairs are about ten times worse than
-the first, and seven of the nine pairs miss the row. An earlier `signoff sim`
-of the same testbench, with the PA start-up capacitor still at 2.9 pF, read
-0.81 mV on G00 and 4.61 mV on G20O: the gaps, and so the figures, depend on
-where the loop stands, but the second stage misses by the same margin.
+The worst pair reads 4.08 mV over the first half of the window and 4.54 mV
+over the second, and G00 the same rate in both halves within 2 %. The worst
+first-stage pair, G00, is 0.58 nA at the input (1 mV is 110 nA / n U_T = 2.9
+nA at 70 C). The second-stage pairs are about twenty times worse than the
+first, and six of the nine pairs miss the row, G00 by 2 %.
+
+The testbench's earlier form ran at reltol 1e-4 and averaged from 1 to 2 ms.
+It read 0.49 mV on G00 and 4.61 mV on G21B in the CI run of commit 78a8488
+(and 0.81 mV on G00 before the PA start-up capacitor went from 2.9 to 3.9
+pF). A 6 ms run of that form showed why it was changed: the solver's charge
+error moves the gates and so the gaps, and the first-stage rates grew 2.5
+times from the 1-2 ms window to the 5-6 ms one, while single 1 ms windows of
+the second stage scattered by about 30 % with the bit pattern. The
+attempts below were read with that earlier form.
 
 Cause
 -----
@@ -111,9 +120,10 @@ testbench for its cost. The copies and their testbench edits are scratch
 files, not kept in the repository; the commands were `signoff sim
 signoff/hazlo.toml qfg_drift --corner fast --schematic` and `signoff sim
 signoff/hazlo_loop_filter.toml loop_filter --corner typical --schematic`,
-each once on the committed schematic and once on each copy. On the
-schematic the committed cells read 0.50 mV on G00 and 5.63 mV on G21B, the
-worst pair (against 0.49 and 4.61 mV on the extracted loop filter in CI).
+each once on the committed schematic and once on each copy, with the
+earlier form of the testbench (reltol 1e-4, 1 to 2 ms). On the schematic the
+committed cells read 0.50 mV on G00 and 5.63 mV on G21B, the worst pair
+(against 0.49 and 4.61 mV on the extracted loop filter with that form).
 
 .. list-table::
    :header-rows: 1
@@ -145,10 +155,9 @@ rates of 1 to 2 ms, so it leaves out the middle node's own drift: at about
 by about 0.9 mV in 100 ms, which adds about 0.05 mV to G00, so G00 would
 read about 0.16 mV. The replica adds 0.37 pF to INP and INN, and the loop's
 delay grows by 0.022 T. The pairs whose switches did not change moved by 20
-to 37 % between attempts 1 and 2. Part of that is the testbench itself: its
-figure follows the solver's time steps (a rewrite of the deck that changed
-only how the probes are written moved the worst pair from 4.61 to 3.96 mV),
-so figures of different netlists compare to about that much.
+to 37 % between attempts 1 and 2, which is the scatter of that form's 1 ms
+window (above), so figures of different netlists compare to about that
+much.
 
 Attempt 3 fails at reset before it leaks. Each node IT21 starts at 0 V at EN
 and is charged by I_T21 (about 10 nA) through all the capacitance of the
@@ -175,7 +184,7 @@ the 2.60 uW of the CI run and the 12 uW of the specification, and about
 70 pF more MIM (26 pF on the eight gates and their replicas, 42 pF on C2P
 and C2N). That is a redesign of the
 second stage and its layout, not yet made, so the row stands in
-signoff/pending with the figures of attempt 1. The second-stage drift is a
-drift of the loop's coefficients, not of the input: G20B and G20O (G21B and
-G21O) of one half drift by nearly the same amount, and what their integrator
-sees is the difference, 0.5 and 1.9 mV in the CI run.
+signoff/pending with the figures of the committed cells. The second-stage
+drift is a drift of the loop's coefficients, not of the input: G20B and G20O
+(G21B and G21O) of one half drift by nearly the same amount, and what their
+integrator sees is the difference, 0.55 and 1.34 mV in the run above.

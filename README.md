@@ -83,7 +83,7 @@ A row marked pending stands in signoff/pending with its reason.
 | V_S follower and boost amplifier overshoot (bias_steps) | ≤ 10 % | 0.43 % | 1.10 % | 0.41 % |
 | Overload clear at the Nth equal bit, ones / zeros (overload) | 42 to 80 | 56 / 56 | 52 / 52 | 58 / 58 |
 | Overload: false clears, periods of the clear (overload) | 0, 4 to 7 | 0, 5 | 0, 5 | 0, 5 |
-| QFG p - n drift in 100 ms at +40 nA (qfg_drift) | ≤ 0.2 mV | | | 4.61 mV (pending) |
+| QFG p - n drift in 100 ms at +40 nA (qfg_drift) | ≤ 0.2 mV | | | 4.31 mV (pending) |
 | First-integrator overshoot after a pulse (loop_filter) | ≤ 10 % | 2.73 % | 2.51 % | 3.08 % |
 | Doubled pulse against twice the single one (loop_filter) | ≤ 1 % | 0.06 % | 0.01 % | 0.09 % |
 | Input node time constant at 60 nA (lag) | ≤ 4 us | 2.84 us | 2.91 us | 3.08 us |
@@ -91,9 +91,12 @@ A row marked pending stands in signoff/pending with its reason.
 The drawn loop filter measures 98978 um^2 with 4107 fF of extracted wiring.
 The offset row reads -8.97 to +7.22 nA and stays pending after three
 recorded attempts ("Offset shares"). The qfg_drift testbench reads the charge
-that each off reset switch moves, gmin included: 0.49 mV on the first stage
-(1.4 nA at the input) and up to 4.61 mV on the second, against 0.2 mV; note
-qfg_leakage gives the cause and the fix, which is not built yet.
+that each off reset switch moves, gmin included: 0.20 mV on the first stage
+(0.58 nA at the input) and up to 4.31 mV on the second, against 0.2 mV; note
+qfg_leakage gives the cause and three recorded attempts: the fix of two
+series switches with a replica brings G00 to 0.11 mV on a copy of the
+schematic, but the second stage needs a larger scale before it can take
+the fix, and the fix is not built yet.
 
 Outside CI, on the schematic, the modulator at -3 dBFS reached 50.4, 48.8
 and 29.9 dB SNDR at typical, slow and fast with no device noise in the
