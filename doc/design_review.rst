@@ -232,8 +232,9 @@ outside CI used the schematic of every cell.
      - stress testbench in CI at every corner (rows stress_run,
        stress_decisions, stress_headroom, stress_overload); the overload
        testbench and its rows; `make sine`, recorded in "Long runs of the
-       modulator" (two attempts; the SNDR is pending, and the third
-       attempt, with a raised to 2.75 and reltol 1e-5, is still to run).
+       modulator" (three attempts; the third, with a raised to 2.75 and
+       reltol 1e-5, reads 58.78, 59.03 and 58.77 dB at typical, slow and
+       fast on the schematic, with no device noise).
    * - D8
      - The agreement row cannot tell a fitted model from an ideal one.
      - The agreement bench is to print the ideal model's figure beside the

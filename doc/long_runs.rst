@@ -207,7 +207,7 @@ pin, in opposite directions, from t = 0) to 82.93 ms at every corner, one
 thread each. tools/spectrum.tcl leaves out the first 100 periods after EN,
 takes the next 8192 bits, applies a Hann window and prints the SNDR over the band to 781.25 Hz with HD2 and HD3, and
 writes the bits and a plot of the spectrum to build/long/. The transient has
-no device noise, so each figure is an upper bound. The table gives both
+no device noise, so each figure is an upper bound. The table gives the three
 recorded attempts, each on the schematic.
 
 .. list-table::
@@ -249,6 +249,21 @@ recorded attempts, each on the schematic.
      - 29.88 (two overload clears near 76 ms)
      - -51.3, -58.9
      - 50.79, 25.69
+   * - 3: netlist E (a at 2.75), reltol 1e-5 with trtol 70
+     - typical
+     - 58.78
+     - -72.6, -59.8
+     - 58.48, 58.71
+   * -
+     - slow
+     - 59.03
+     - -75.3, -61.2
+     - 59.76, 58.20
+   * -
+     - fast
+     - 58.77
+     - -70.7, -60.2
+     - 59.56, 59.90
 
 The halves are 4096-point Hann transforms of the same bits (tone in bin 5,
 band to bin 32), made from the written bit files outside the make target;
@@ -266,19 +281,28 @@ qfg_drift testbench show at reltol 1e-4 (Section 3), so the next sine runs
 must use reltol 1e-5. The ideal loop with the realised loop filter gives
 56.5, 57.3 and 52.6 dB at typical, slow and fast ("Realised loop filter",
 Section 3), so the loop filter itself leaves no margin at fast either. The
-SNDR stands in signoff/pending with these figures. `make sine` also failed
+SNDR stood in signoff/pending with these figures until the third attempt. `make sine` also failed
 to draw its plots on this machine then, because gnuplot was not installed;
 the figures above are printed before the plot.
 
-The third attempt raises a to 2.75 at 0 nA (I_T20 / I_T21 = 7 / 3, netlist
-D), which the ideal loop puts at 59.8 to 60.2 dB with the delays of the
+The third attempt raises a to 2.75 at 0 nA (I_T20 / I_T21 = 7 / 3, netlists
+D and E), which the ideal loop puts at 59.8 to 60.2 dB with the delays of the
 typical and fast corners, and runs at reltol 1e-5 with trtol 70 (Section 1).
-At that tolerance a corner takes about 3.6 hours of one core. Its first run
-was started with gnuplot installed, but the CI run that shared the machine
-with it timed out in modulator_dc (the hour of that testbench ran out while
-the three sine runs and the other CI runs shared the eight cores), and both
-were stopped with the sine runs about half done; CI then ran alone. The third attempt's figures are
-therefore not recorded yet. Over the same netlist the stress testbench
-holds at fast (headroom 0.206 V, no detector action) and modulator_dc at
-typical reads -0.34 and +0.31 %FS with a spread of 0.041 (`signoff sim`,
-extracted loop filter).
+Its first run was stopped half done when a CI run that shared the machine
+timed out. The run recorded here is `make sine` on netlist E (commit
+b87f2c6's cells), started on an otherwise idle machine, with at most four
+short `signoff sim` runs beside it and no CI; each corner took about 3.5
+hours of one core. It meets the 54 dB of the specification at every corner
+with 4.8 to 5.0 dB to spare, 1.0 to 1.4 dB below the ideal loop with the
+realised loop filter. The states stayed within 0.88 to 1.07 V (X1) and 0.93
+to 1.05 V (X2), the overload detector never acted, and the run power was
+2.61, 2.31 and 2.92 uW at typical, slow and fast. The halves agree within
+1.6 dB, and the means over blocks of 1024 bits repeat every four blocks
+(+0.129, +0.004, -0.127, 0.000 at typical, within 0.004 at the other
+corners), so the stream no longer drifts as it did at reltol 1e-4. HD3 at
+-60 dBc is now the largest spur in band, where the first cut had HD2 at
+-50.5 dBc; HD2 is -70.7 to -75.3 dBc. The halves and block means come
+from the written bit files, outside the make target (4096-point Hann
+transforms with tools/spectrum.tcl's figures, tone in bin 5, band to bin
+32). The transient has no device noise, so the SNDR with noise is for the
+model's .noise figures to give.

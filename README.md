@@ -98,11 +98,11 @@ series switches with a replica brings G00 to 0.11 mV on a copy of the
 schematic, but the second stage needs a larger scale before it can take
 the fix, and the fix is not built yet.
 
-Outside CI, on the schematic, the modulator at -3 dBFS reached 50.4, 48.8
-and 29.9 dB SNDR at typical, slow and fast with no device noise in the
-second of two recorded attempts, and the transistor SNDR is pending; the
-third attempt, with the direct-path coefficient raised to 2.75, is still to
-run. "Long runs of the modulator" gives these runs, the ends of the input
+Outside CI, on the schematic with the committed cells (`make sine`, third
+recorded attempt, reltol 1e-5), the modulator at -3 dBFS reaches 58.78,
+59.03 and 58.77 dB SNDR at typical, slow and fast over 8192 periods, with
+no device noise in the transient, against the 54 dB that the specification
+asks of the model; HD3 is the largest spur at -60 dBc. "Long runs of the modulator" gives these runs, the ends of the input
 range (usable to ±90 nA) and the wake-up margin, and "Blocks at the crossings
 of the ranges" the crossings.
 
