@@ -50,8 +50,9 @@ high), after which the loop starts again.
 The figures below come from one CI run (`make test`: `signoff run` on
 signoff/hazlo.toml and signoff/hazlo_loop_filter.toml at once) on a clean
 clone with an empty HOME and nothing else running on the 8 cores. It took
-52 minutes (3130 s); its longest run was modulator_dc at typical, 41 minutes
-on one thread.
+57 minutes (3409 s, commit b87f2c6; the run before the qfg_drift rewrite
+took 52 minutes, its longest run modulator_dc at typical, 41 minutes on one
+thread).
 Every testbench of both configurations simulates the loop filter as drawn and
 extracted (capacitance only); the CMFB, comparator, DAC, bias block and
 overload detector are schematics with estimated wire loads. Rows of the
