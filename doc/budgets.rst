@@ -68,5 +68,6 @@ schematic is named (`signoff sim` runs of the same testbenches).
      - 0.2 mV
      - 0.20 mV on the first stage (0.58 nA at the input) and 4.31 mV on the
        second, gmin included, at the fast corner (qfg_drift, from the
-       charge that each off switch moves, extracted loop filter)
+       charge that each off switch moves; CI of commit b87f2c6, extracted
+       loop filter)
      - not met; the fix is in note qfg_leakage and is not built

@@ -152,7 +152,8 @@ The findings and their coverage are listed in the following table.
        reads the charge that each off switch moves, from a replica switch
        driven to the real one's voltages, with gmin counted as the plan's
        budget asks, at reltol 1e-5 over 1 to 4 ms: 0.20 mV on G00 and up
-       to 4.31 mV on the second stage (extracted loop filter). The switches with their
+       to 4.31 mV on the second stage (CI of commit b87f2c6, extracted loop
+       filter). The switches with their
        bodies on the node are not enough. The fix, two series switches with
        the middle node held at the gate's voltage by a replica, was tried on
        copies of the schematic: it brings G00 to 0.11 mV, but on the second

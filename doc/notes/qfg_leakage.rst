@@ -18,7 +18,7 @@ switch driven to the real one's voltages (the testbench's header says how),
 at reltol 1e-5 with trtol 70, averaged from 1 to 4 ms. With the switches of
 this revision it reads, at the fast corner with the extracted loop filter and
 the other cells' schematics (`signoff sim signoff/hazlo.toml qfg_drift
---corner fast`, the run that CI makes):
+--corner fast`; the CI run of commit b87f2c6 read the same figures):
 
 .. list-table::
    :header-rows: 1

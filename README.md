@@ -50,9 +50,11 @@ high), after which the loop starts again.
 The figures below come from one CI run (`make test`: `signoff run` on
 signoff/hazlo.toml and signoff/hazlo_loop_filter.toml at once) on a clean
 clone with an empty HOME and nothing else running on the 8 cores. It took
-57 minutes (3409 s, commit b87f2c6; the run before the qfg_drift rewrite
-took 52 minutes, its longest run modulator_dc at typical, 41 minutes on one
-thread).
+52 minutes (3130 s, commit 78a8488); its longest run was modulator_dc at
+typical, 41 minutes on one thread. The qfg_drift row comes from the CI run of
+commit b87f2c6 (57 minutes, 3409 s), which has the same cells and the
+rewritten qfg_drift testbench; the other rows were not compared between the
+two runs.
 Every testbench of both configurations simulates the loop filter as drawn and
 extracted (capacitance only); the CMFB, comparator, DAC, bias block and
 overload detector are schematics with estimated wire loads. Rows of the
@@ -103,7 +105,8 @@ Outside CI, on the schematic with the committed cells (`make sine`, third
 recorded attempt, reltol 1e-5), the modulator at -3 dBFS reaches 58.78,
 59.03 and 58.77 dB SNDR at typical, slow and fast over 8192 periods, with
 no device noise in the transient, against the 54 dB that the specification
-asks of the model; HD3 is the largest spur at -60 dBc. "Long runs of the modulator" gives these runs, the ends of the input
+asks of the model; HD3 is the largest spur at -60 dBc. "Long runs of the
+modulator" gives these runs, the ends of the input
 range (usable to ±90 nA) and the wake-up margin, and "Blocks at the crossings
 of the ranges" the crossings.
 
