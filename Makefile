@@ -8,7 +8,7 @@ CELLS    := hazlo_loop_filter hazlo_cmfb hazlo_comparator hazlo_dac hazlo_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist main test test-tools signoff clean sine range margin crossings
+.PHONY: all netlist main test test-tools signoff clean sine range margin crossings sweep
 .NOTPARALLEL:
 
 all: main
@@ -83,6 +83,15 @@ margin: netlist
 	$(LONG) wakeup_margin --corner typical,slow,fast -j 3 --out build/long/margin
 	$(LONG) dc_long --corner typical -j 1 --out build/long/dc_long
 
+# Model SNDR from -60 to 0 dBFS at every corner, with the constants measured
+# on the extracted loop filter: build/long/sweep_CORNER.csv and .png
+sweep: netlist layout
+	signoff sim tb/model.toml sweep --corner typical,slow,fast -j 3 --out build/long/sweep
+	@for corner in typical slow fast; do \
+	    cp build/long/sweep/spec/sweep/$$corner/sweep.csv build/long/sweep_$$corner.csv; \
+	    cp build/long/sweep/spec/sweep/$$corner/sweep.png build/long/sweep_$$corner.png; \
+	done
+
 # Each block's shortest testbench at the crossings of the ranges, schematic
 crossings: netlist
 	signoff sim tb/crossings.toml comparator dac bias_steps cmfb_step lag overload supply \
@@ -97,6 +106,9 @@ test: test-tools signoff
 test-tools:
 	tclsh tests/tools.tcl
 	tclsh tests/qfg_parasitics.tcl
+	tclsh tests/noise.tcl
+	tclsh tests/cic.tcl
+	tclsh tests/model.tcl
 
 # Both configurations run at once, each on its share of the 8 cores, and
 # each prints its log when done.
@@ -124,3 +136,16 @@ signoff: netlist layout
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# CIC decimator: script tests, testbench and flow
+# ------------------------------------------------------------------------------
+
+.PHONY: cic flow
+
+cic:
+	tclsh tb/cic_bench.tcl
+
+# The flow takes about 3 minutes on 2 cores and builds in build/flow.
+flow:
+	tclsh flow/cic_flow.tcl

@@ -26,47 +26,8 @@ set tolerance 1e-4
 # Results
 # ------------------------------------------------------------------------------
 
-set misses [dict create]
-set channel [open [file join $root tests misses] r]
-foreach line [split [read $channel] \n] {
-    if {[regexp {^\s*(#|$)} $line]} {
-        continue
-    }
-    if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
-        error "tests/misses: no reason given in line: $line"
-    }
-    dict set misses $name $reason
-}
-close $channel
-
-set passed 0
-set failed 0
-set missed 0
-set names {}
-
-proc case {name body} {
-    global passed failed missed misses names
-    if {$name in $names} {
-        error "case $name defined twice"
-    }
-    lappend names $name
-    if {[catch {uplevel #0 $body} message]} {
-        if {[dict exists $misses $name]} {
-            puts "MISS  $name: $message (known: [dict get $misses $name])"
-            incr missed
-        } else {
-            puts "FAIL  $name: $message"
-            incr failed
-        }
-    } else {
-        if {[dict exists $misses $name]} {
-            puts "PASS  $name (listed in tests/misses)"
-        } else {
-            puts "PASS  $name"
-        }
-        incr passed
-    }
-}
+set suite tools
+source [file join $root tests harness.tcl]
 
 # ------------------------------------------------------------------------------
 # Running the tools
@@ -1125,11 +1086,4 @@ try {
 # Summary
 # ------------------------------------------------------------------------------
 
-foreach name [dict keys $misses] {
-    if {$name ni $names} {
-        puts "FAIL  tests/misses lists $name, which is no case"
-        incr failed
-    }
-}
-puts "[llength $names] cases: $passed passed, $failed failed, $missed known misses"
-exit [expr {$failed > 0}]
+finish

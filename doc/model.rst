@@ -1,0 +1,275 @@
+.. ----------------------------------------------------------------------------
+.. model.rst   Real-number model of the modulator and its constants
+.. ----------------------------------------------------------------------------
+
+HAZLO real-number model
+=======================
+
+1 Design
+--------
+
+model/hazlo_modulator.sv is a real-number SystemVerilog model of the whole
+modulator, run in Icarus Verilog with 250 Euler steps a period. Its loop
+filter is the state-space form of the Farshidi paper, Section III, equation
+(27), written in expanded currents. Each half's state current is
+I_X = i_r exp(w dV / n U_T), where dV is the state's voltage from V_S and
+i_r is the input node current at the release of RST, so every state starts
+at i_r. For each half h (the other half is h'):
+
+::
+
+   K_NODE dI_h/dt  = I_h (I_sense,h - I_h)                  input node
+   K_MIRROR dI_g/dt = I_g (I_T10 I_h / I_X1h - I_g)         G10 output diode
+   TAU_MIRROR dI_m/dt = I_g - I_m                           mirror, fixed part
+   T1 dI_X1h/dt = I_m I_X1h / I_T10 - CMFB1 I_X1h I_X1h' / i_r - leak
+   T2 dI_X2h/dt = DIRECT I_h + I_X1h - CMFB2 I_X2h I_X2h' / i_r
+
+I_sense,h is I_B0 plus half the sensor current, the offset and the noise,
+plus the DAC current on the side that DOUT selects. The leak of the first
+state is a conductance on its voltage, so in expanded currents it reads
+(growth / 2T) I_X1h ln(I_X1h / I_X1h'), with growth = -ln(1 - LEAK). Each
+state current is held within i_r exp(-LIMIT) and i_r exp(LIMIT), the edge
+at which a translinear loop of its stage leaves its region. The comparator
+samples I_X2P > I_X2N at the rising CLK edge and DOUT follows T_D later,
+the NRZ DAC steers I_DAC_ZERO into INP or I_DAC_ONE into INN, and the
+overload detector's logic clears the states for five periods after 56
+equal bits, as the transistor detector does. RST and EN act as in the
+circuit: the states are held while CLR is high and until the first rising
+CLK edge after it. The input-referred noise is a seeded Gaussian sequence,
+one sample a period, sized from the .noise testbench.
+
+Linearity is judged on the expanded currents. Without lags, limits and leak
+the differences of the halves obey dX1 = dI / (s T1) and
+dX2 = dI (1 + DIRECT T1 s) / (s^2 T1 T2), the specification's H(s) with
+a T = DIRECT T1, which is how T1 is set from the measured a.
+
+2 Constants
+-----------
+
+The model's command testbench, tools/model.tcl, runs the block testbenches
+below at the corner that is modelled, through the corner's header and the
+extracted loop filter, and derives every constant from their figures. Each
+run simulates everything it uses; nothing is shared between testbenches or
+runs. The table gives each constant, where it comes from and its value in
+the run `signoff sim signoff/hazlo.toml model --corner typical,slow,fast`
+on the committed cells (extracted loop filter, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 14 14 14
+
+   * - Constant
+     - Source
+     - Typical
+     - Slow
+     - Fast
+   * - I_B0
+     - dac testbench, I_B0 of both halves
+     - 59.59 nA
+     - 59.79 nA
+     - 59.38 nA
+   * - I_DAC_ZERO, I_DAC_ONE
+     - offset testbench, the servo's two currents (the DAC current as the
+       first integrator sees it)
+     - 99.76, 99.76 nA
+     - 99.45, 99.46 nA
+     - 100.05, 100.05 nA
+   * - I_OFFSET
+     - offset testbench
+     - +1.5 pA
+     - +2.8 pA
+     - -0.3 pA
+   * - DAC slopes
+     - transfer testbench, DAC current against sensor current, per full
+       scale
+     - < 1e-6
+     - < 1.3e-6
+     - < 7e-7
+   * - K_NODE
+     - lag testbench, tau = K / I at 10 to 210 nA, fitted in relative
+       error (worst point in brackets)
+     - 167 fA s (11 %)
+     - 164 fA s (5 %)
+     - 148 fA s (42 %)
+   * - K_MIRROR
+     - transfer testbench, settling of the current fed to a held state less
+       that of the input diode, at 24 sensor steps, fitted as a fixed lag
+       plus a diode (worst point 12 to 13 %)
+     - 47.6 fA s
+     - 46.0 fA s
+     - 49.0 fA s
+   * - TAU_MIRROR
+     - loop_filter excess delay less the node lag, the mirror diode and
+       T_D at the two node currents of the loop at 0 nA (the transfer
+       testbench's own fit in brackets)
+     - 0.32 us (0.61)
+     - 0.21 us (0.59)
+     - 0.75 us (0.66)
+   * - T1
+     - loop_filter a (2.754, 2.827, 2.753) times T over DIRECT
+     - 11.80 us
+     - 12.12 us
+     - 11.80 us
+   * - T2
+     - loop_filter gain k (0.0897, 0.0755, 0.1029 mV per period and nA)
+       with n U_T / w of the transfer testbench
+     - 96.8 us
+     - 99.2 us
+     - 99.6 us
+   * - DIRECT, CMFB1, CMFB2
+     - dac testbench, I_T20 / I_T21, I_C1 / I_T10 and I_C2 / I_T21
+     - 2.333, 1.000, 3.333
+     - 2.333, 1.000, 3.333
+     - 2.333, 1.000, 3.333
+   * - LEAK
+     - loop_filter leak per period (a growth)
+     - -0.0187
+     - -0.0194
+     - -0.0190
+   * - CURVE2, CURVE3
+     - transfer testbench, curvature of the first integrator's input
+       transfer over +-190 nA, per full scale (largest distance from a
+       line in brackets)
+     - 2.5e-4, 3.3e-4 (0.12 %)
+     - 1.1e-4, 3.0e-4 (0.10 %)
+     - 0.6e-4, -1.3e-4 (0.25 %)
+   * - n U_T / w
+     - transfer testbench, the CMFB discharge of X1N against X1P
+     - 112 mV
+     - 99 mV
+     - 132 mV
+   * - LIMIT1, LIMIT2
+     - transfer testbench, held-state swing at which the current fed to
+       the rising half has moved by 10 % of its G10 (or G20 plus G21)
+       current, over n U_T / w (swing in brackets)
+     - 1.82, 2.12 (204, 238 mV)
+     - 1.95, 2.69 (194, 267 mV)
+     - 1.52, 1.48 (201, 196 mV)
+   * - T_D
+     - comparator testbench
+     - 82 ns
+     - 151 ns
+     - 52 ns
+   * - NOISE_DENSITY
+     - noise testbench, in-band mean of the input-referred density
+     - 1.73 pA/rtHz
+     - 1.78 pA/rtHz
+     - 1.67 pA/rtHz
+
+The input node's time constant at 10 nA reads 41 % under K / I at the fast
+corner (11.2 us against 15.9 us), where the node sits near 0.2 V and the
+junction leakage of 70 C takes part of the current; the loop sees such a
+node current only near full scale.
+
+3 Noise
+-------
+
+tools/noise.tcl runs an .noise analysis of the bias block, the extracted
+loop filter, the CMFB and the DAC held in one state, with both input nodes
+at I_B0 + 50 nA and the first state held at V_S, so the output is the
+current fed to the first state. In that deck alone every closed QFG reset
+switch has a 1e15 H inductor in series between it and its gate, so that the
+gates sit at their reset values at DC and float in the band. The
+inductors also keep the switches' own noise out; a second run with an off
+copy of each switch across its gate prints their share. A transient run
+with the real reset sequence, no inductors and a 2 nA sine at 316 Hz checks
+the gain. The noise of a clocked circuit from .noise is an estimate, made
+at one operating point; the model uses its in-band mean density as white
+noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (noise testbench in the model run above)
+     - Typical
+     - Slow
+     - Fast
+   * - Input-referred noise, 12.2 to 781.25 Hz
+     - 48.0 pA rms
+     - 49.4 pA rms
+     - 46.3 pA rms
+   * - Density at 20 Hz and at 5 kHz
+     - 3.81, 1.14 pA/rtHz
+     - 3.97, 1.14 pA/rtHz
+     - 3.60, 1.14 pA/rtHz
+   * - Switches' own share, left out
+     - 2e-9 %
+     - 4e-9 %
+     - 3e-5 %
+   * - Gain, .noise against transient
+     - -1.9 %
+     - -2.4 %
+     - -1.7 %
+
+The loop filter gives 55 % of the noise power at typical, the bias block
+25 %, the CMFB 20 % and the DAC under 1 %. Against the 50 nA rms of a
+-3 dBFS sine the noise alone would allow about 60 dB. The gain check
+differs by about 2 % because the release of CLR injects charge into the
+gates (a few mV), which the .noise operating point does not hold. The kit's
+model of an off switch has no shot noise of its junction leakage; a hand
+estimate from the leakage of G00 gives about 4 pA rms, which is not in the
+figures.
+
+4 SNDR against the transistors
+------------------------------
+
+The model's sndr_db is the SNDR of 8192 periods after 100 of wake-up, at
+-3 dBFS and 122.07 Hz, by the Hann FFT of tools/spectrum.tcl (bins 2 to 64,
+the tone in bins 9 to 11). It is printed with the noise on and, as
+sndr_quiet_db, with the noise off, which is the figure held against the
+transistor sine runs of `make sine` (schematic, no device noise, "Long runs
+of the modulator", Section 4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Model, noise on (sndr_db)
+     - 55.85 dB
+     - 57.46 dB
+     - 57.91 dB
+   * - Model, noise off
+     - 56.09 dB
+     - 55.96 dB
+     - 59.75 dB
+   * - Model, noise off, HD3
+     - -57.9 dBc
+     - -58.0 dBc
+     - -66.7 dBc
+   * - Transistors, make sine
+     - 58.78 dB
+     - 59.03 dB
+     - 58.77 dB
+   * - Model less transistors, noise off
+     - -2.7 dB
+     - -3.1 dB
+     - +1.0 dB
+
+The model sits within 3 dB of the transistors at typical and fast and
+3.1 dB under them at slow. Both are limited by the third harmonic: the
+transistors read about -60 dBc at every corner, the model -58 dBc at
+typical and slow and -67 dBc at fast. One run is one trajectory, and its
+SNDR moves by 1 to 2 dB with small changes of the constants ("Realised loop
+filter", Section 3), so a difference of that size is not resolved.
+
+The first form of the model missed the cause of the distortion. With the G10
+mirror as a fixed first-order lag of 1.52 us (the whole excess delay less
+the node lag and t_d) it read 67.9 dB and -74.7 dBc at typical, 9 dB over
+the transistors. The transfer testbench then measured the mirror's lag
+directly, at node currents of 14 to 204 nA: it falls from 5.7 us at a G10
+output of 6.5 nA to 1.06 us at 92 nA, so most of it is the diode of the
+mirror, whose time constant scales as 1 / I like the input node's. A lag
+that follows the signal's current is a signal-dependent delay of the first
+integrator's input, which the loop does not shape away. Modelled as a pure
+diode (K_MIRROR = 1.52 us times i_r) the model read 54.0 dB and -56.7 dBc;
+with the measured split into a diode and a fixed part it reads the figures
+above. Writing the first state's leak on the state voltage rather than on
+the expanded currents moved the typical figure by under 2 dB and was kept,
+because that is how a conductance acts.
+
+The SNDR of the model is therefore set mainly by the G10 mirror's diode,
+and a faster mirror (a smaller diode capacitance, or more current in the
+first stage) is the lever for the stretch row of 60 dB.

@@ -1,0 +1,9 @@
+* ------------------------------------------------------------------------------
+* noise_no_side.spice   A switch with both channel terminals on its body
+* ------------------------------------------------------------------------------
+.subckt small_filter AVDD AVSS CLR INP
+XM0 INP G0P AVSS AVSS sky130_fd_pr__nfet_01v8 L=5 W=40
+XC0A INP G0P sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+XC0B AVSS G0P sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+XMS0 INP CLR INP INP sky130_fd_pr__nfet_01v8 L=0.5 W=0.42
+.ends

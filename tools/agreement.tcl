@@ -1,0 +1,92 @@
+# ------------------------------------------------------------------------------
+# agreement.tcl   Model against transistors on DC bit density
+# ------------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here model.tcl]
+
+namespace eval agreement {
+    # the inputs and record of modulator_dc
+    variable levels  {40e-9 -40e-9}
+    variable periods 366
+}
+
+# Density of a model run at one DC input, by the measurement of
+# modulator_dc: DOUT at the falling CLK edges after EN, triangular weights
+# over the last 256 periods
+proc agreement::model_density {folder constants level} {
+    variable periods
+    dict set constants NOISE_DENSITY 0.0
+    set wave [file join $folder dout.txt]
+    set stimulus [dict create LEVEL $level PERIODS $periods \
+        BITS [file join $folder dout.bits] WAVE $wave]
+    model::run $folder $constants $stimulus
+    return [bitstream::density [stream $wave v(clk) v(dout) 1.8]]
+}
+
+# DOUT at the falling edges; with q, every bit must also agree with Q and
+# with DOUT after t_d, as modulator_dc checks
+proc agreement::stream {path clock dout vdd {q {}}} {
+    variable periods
+    set wave [bitstream::read_wave $path]
+    set samples [bitstream::sample $wave $clock $dout $vdd 1e-6 $periods]
+    if {$q ne {}} {
+        bitstream::check_latches $wave $clock $dout $q $vdd $samples 0.5e-6
+    }
+    return [lmap sample $samples {lindex $sample 1}]
+}
+
+# ------------------------------------------------------------------------------
+# Command bench
+# ------------------------------------------------------------------------------
+
+proc agreement::main {} {
+    variable levels
+    variable periods
+    set folder  [blocks::environment SIGNOFF_DIR]
+    set header  [blocks::environment SIGNOFF_HEADER]
+    set netlist [blocks::environment SIGNOFF_NETLIST]
+    set vdd     [blocks::environment SIGNOFF_VDD]
+
+    set figures [model::measure [file join $folder blocks] $header $netlist]
+    model::print_blocks $figures
+    set constants [model::constants $figures]
+    model::print $constants
+
+    # transistors: modulator_dc as it stands
+    set run [file join $folder transistors]
+    blocks::simulate $run [file join $model::root tb modulator_dc.spice] $header $netlist
+    set transistors [dict create]
+    foreach level $levels sign {pos neg} {
+        set ys [stream [file join $run stream.txt] v(clk_pos) v(dout_$sign) $vdd v(x$sign.q)]
+        dict set transistors $level [bitstream::density $ys]
+    }
+
+    # the fitted model, the ideal one, and the fitted one with each constant
+    # in turn set to its ideal value
+    foreach level $levels {
+        set tag [expr {$level > 0 ? "plus" : "minus"}]
+        set seen [dict get $transistors $level]
+        set fitted [model_density [file join $folder fitted_$tag] $constants $level]
+        set ideal [model_density [file join $folder ideal_$tag] $model::ideal $level]
+        puts [format "transistor_density_%s = %.5f" $tag $seen]
+        puts [format "model_density_%s      = %.5f" $tag $fitted]
+        puts [format "ideal_density_%s      = %.5f" $tag $ideal]
+        puts [format "ideal_delta_pct       = %.4f" [expr {100.0 * ($ideal - $seen)}]]
+        foreach name {I_DAC_ZERO I_DAC_ONE I_OFFSET DAC_ZERO_SLOPE DAC_ONE_SLOPE K_NODE
+                TAU_MIRROR LEAK CURVE2 CURVE3 T_D} {
+            set changed [dict replace $constants $name [dict get $model::ideal $name]]
+            set moved [model_density [file join $folder ${name}_$tag] $changed $level]
+            puts [format "moved_by_%s_%s_pct = %.4f" $name $tag [expr {100.0 * ($fitted - $moved)}]]
+        }
+        puts [format "density_delta_pct     = %.4f" [expr {100.0 * ($fitted - $seen)}]]
+    }
+    puts "note: the model runs without its noise, as the transistor transient has none"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {agreement::main} message]} {
+        puts stderr "agreement: $message"
+        exit 1
+    }
+}
