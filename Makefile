@@ -8,7 +8,7 @@ CELLS    := hazlo_loop_filter hazlo_cmfb hazlo_comparator hazlo_dac hazlo_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist main test test-tools signoff clean sine range margin crossings sweep
+.PHONY: all netlist main test test-tools signoff clean sine range margin crossings sweep plots
 .NOTPARALLEL:
 
 all: main
@@ -91,6 +91,10 @@ sweep: netlist layout
 	    cp build/long/sweep/spec/sweep/$$corner/sweep.csv build/long/sweep_$$corner.csv; \
 	    cp build/long/sweep/spec/sweep/$$corner/sweep.png build/long/sweep_$$corner.png; \
 	done
+
+# Datasheet curves from the last `signoff run` and `make sweep`
+plots:
+	tclsh tools/datasheet_plots.tcl build/signoff/hazlo build/long doc/figures
 
 # Each block's shortest testbench at the crossings of the ranges, schematic
 crossings: netlist

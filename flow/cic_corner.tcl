@@ -25,6 +25,8 @@ if {$endpoints == 0} {
     exit 1
 }
 
+report_design_area
+
 foreach {side name} {max setup_slack_ns min hold_slack_ns} {
     set slack [sta::worst_slack_cmd $side]
     if {![string is double -strict $slack] || abs($slack) > 1e-3} {

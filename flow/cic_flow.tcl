@@ -134,6 +134,11 @@ proc cic_flow::main {arguments} {
         }
     }
 
+    set area [regexp -inline -line {^Design area ([0-9.]+) um\^2} [read_text $corner_log "timing log"]]
+    if {[llength $area] != 2} {
+        error "no design area in $corner_log"
+    }
+    puts "cell_area_um2 = [lindex $area 1]"
     puts "setup_slack_ns = [dict get $worst setup_slack_ns]"
     puts "hold_slack_ns = [dict get $worst hold_slack_ns]"
     puts "route_violations = $violations"

@@ -42,46 +42,64 @@ proc agreement::stream {path clock dout vdd {q {}}} {
 
 proc agreement::main {} {
     variable levels
-    variable periods
     set folder  [blocks::environment SIGNOFF_DIR]
     set header  [blocks::environment SIGNOFF_HEADER]
     set netlist [blocks::environment SIGNOFF_NETLIST]
     set vdd     [blocks::environment SIGNOFF_VDD]
 
-    set figures [model::measure [file join $folder blocks] $header $netlist]
-    model::print_blocks $figures
-    set constants [model::constants $figures]
-    model::print $constants
-
-    # transistors: modulator_dc as it stands
+    # the transistors: modulator_dc as it stands, beside the block
+    # testbenches and the model runs
     set run [file join $folder transistors]
-    blocks::simulate $run [file join $model::root tb modulator_dc.spice] $header $netlist
-    set transistors [dict create]
+    set deck [file join $model::root tb modulator_dc.spice]
+    set pid [blocks::start $run $deck $header $netlist]
+    if {[catch {model_side $folder} models options]} {
+        blocks::stop $pid
+        return -options $options $models
+    }
+    blocks::finish $run $deck
     foreach level $levels sign {pos neg} {
         set ys [stream [file join $run stream.txt] v(clk_pos) v(dout_$sign) $vdd v(x$sign.q)]
-        dict set transistors $level [bitstream::density $ys]
-    }
-
-    # the fitted model, the ideal one, and the fitted one with each constant
-    # in turn set to its ideal value
-    foreach level $levels {
+        set seen [bitstream::density $ys]
         set tag [expr {$level > 0 ? "plus" : "minus"}]
-        set seen [dict get $transistors $level]
-        set fitted [model_density [file join $folder fitted_$tag] $constants $level]
-        set ideal [model_density [file join $folder ideal_$tag] $model::ideal $level]
+        set fitted [dict get $models $level fitted]
+        set ideal [dict get $models $level ideal]
         puts [format "transistor_density_%s = %.5f" $tag $seen]
         puts [format "model_density_%s      = %.5f" $tag $fitted]
         puts [format "ideal_density_%s      = %.5f" $tag $ideal]
         puts [format "ideal_delta_pct       = %.4f" [expr {100.0 * ($ideal - $seen)}]]
-        foreach name {I_DAC_ZERO I_DAC_ONE I_OFFSET DAC_ZERO_SLOPE DAC_ONE_SLOPE K_NODE
-                TAU_MIRROR LEAK CURVE2 CURVE3 T_D} {
-            set changed [dict replace $constants $name [dict get $model::ideal $name]]
-            set moved [model_density [file join $folder ${name}_$tag] $changed $level]
+        dict for {name moved} [dict get $models $level moved] {
             puts [format "moved_by_%s_%s_pct = %.4f" $name $tag [expr {100.0 * ($fitted - $moved)}]]
         }
         puts [format "density_delta_pct     = %.4f" [expr {100.0 * ($fitted - $seen)}]]
     }
     puts "note: the model runs without its noise, as the transistor transient has none"
+}
+
+# The block testbenches, the constants, and the model's densities at each
+# level: the fitted model, the ideal one, and the fitted one with each
+# constant in turn set to its ideal value
+proc agreement::model_side {folder} {
+    variable levels
+    set header  [blocks::environment SIGNOFF_HEADER]
+    set netlist [blocks::environment SIGNOFF_NETLIST]
+    set figures [model::measure [file join $folder blocks] $header $netlist]
+    model::print_blocks $figures
+    set constants [model::constants $figures]
+    model::print $constants
+
+    set models [dict create]
+    foreach level $levels {
+        set tag [expr {$level > 0 ? "plus" : "minus"}]
+        dict set models $level fitted [model_density [file join $folder fitted_$tag] $constants $level]
+        dict set models $level ideal [model_density [file join $folder ideal_$tag] $model::ideal $level]
+        foreach name {I_DAC_ZERO I_DAC_ONE I_OFFSET DAC_ZERO_SLOPE DAC_ONE_SLOPE K_NODE
+                TAU_MIRROR LEAK CURVE2 CURVE3 T_D} {
+            set changed [dict replace $constants $name [dict get $model::ideal $name]]
+            dict set models $level moved $name \
+                [model_density [file join $folder ${name}_$tag] $changed $level]
+        }
+    }
+    return $models
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

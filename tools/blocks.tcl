@@ -72,20 +72,42 @@ proc blocks::expand {lines seen} {
 # Runs one deck in folder and returns the figures it printed as a dict. An
 # ngspice error, a missing figure or a non-zero exit stops the bench.
 proc blocks::simulate {folder deck header netlist {edits {}} {expected {}}} {
+    start $folder $deck $header $netlist $edits
+    return [finish $folder $deck $expected]
+}
+
+# Starts one deck in folder in the background, on one thread like every
+# run, and returns the id of its shell; finish waits for it. A run writes
+# its exit status to the file status when it ends.
+proc blocks::start {folder deck header netlist {edits {}}} {
     file mkdir $folder
+    file delete [file join $folder status]
     set path [file join $folder run.sp]
     set channel [open $path w]
     puts $channel [compose $deck $header $netlist $edits]
     close $channel
+    return [exec sh -c "cd '$folder' && { ngspice -b run.sp > run.log 2>&1; echo \$? > status; }" &]
+}
 
+# Ends a run that start began and that a failure elsewhere left unread:
+# the shell of that run, by its id, and its ngspice
+proc blocks::stop {pid} {
+    catch {exec pkill -P $pid}
+    catch {exec kill $pid}
+}
+
+# Waits for the run that start began in folder, then reads it as simulate
+# does. signoff's time limit of the bench bounds the wait.
+proc blocks::finish {folder deck {expected {}}} {
+    set done [file join $folder status]
+    while {![file exists $done] || [file size $done] == 0} {
+        after 2000
+    }
+    set status [string trim [join [read_lines $done] ""]]
     set log [file join $folder run.log]
-    set status [catch {exec -ignorestderr sh -c \
-        "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
-    if {$status} {
-        error "ngspice failed on $deck (see $log): $message"
+    set output [join [read_lines $log] \n]
+    if {$status ne "0"} {
+        error "ngspice failed on $deck with exit status $status (see $log)"
     }
     foreach line [split $output \n] {
         if {[regexp {^\s*Error\b|^\s*ERROR\b|\serror:} $line]} {

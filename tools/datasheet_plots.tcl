@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 # Usage: tclsh tools/datasheet_plots.tcl RUN SWEEP OUT
 #   RUN    the folder that `signoff run signoff/hazlo.toml` leaves
-#          (build/signoff/hazlo), with spec/BENCH/CORNER under it
+#          (build/signoff/hazlo), with BENCH/CORNER folders under it
 #   SWEEP  the folder with the sweep_CORNER.csv files of `make sweep`
 #   OUT    the folder for the PNG files
 
@@ -24,6 +24,28 @@ proc datasheet_plots::require {path} {
         error "no such file: $path"
     }
     return $path
+}
+
+# The one file under folder whose path ends in BENCH/CORNER/NAME, wherever
+# signoff placed the bench's run folders
+proc datasheet_plots::run_file {folder bench corner name} {
+    set found [find $folder [file join $bench $corner $name]]
+    if {[llength $found] != 1} {
+        error "[llength $found] files $bench/$corner/$name under $folder"
+    }
+    return [lindex $found 0]
+}
+
+proc datasheet_plots::find {folder tail} {
+    set found {}
+    foreach path [glob -nocomplain -directory $folder *] {
+        if {[file isdirectory $path]} {
+            lappend found {*}[find $path $tail]
+        } elseif {[string match */$tail $path]} {
+            lappend found $path
+        }
+    }
+    return $found
 }
 
 # ------------------------------------------------------------------------------
@@ -49,7 +71,7 @@ proc datasheet_plots::sweep {folder png} {
 }
 
 proc datasheet_plots::spectrum_plot {run png} {
-    set bits [require [file join $run spec model typical noisy sine.bits]]
+    set bits [run_file $run model typical [file join noisy sine.bits]]
     set scratch [file join /tmp hazlo_plots_[pid]]
     file mkdir $scratch
     spectrum::plot [file join $scratch spectrum.png] [read_bits $bits] \
@@ -67,7 +89,7 @@ proc datasheet_plots::dc_error {run png} {
     set points [file join $scratch transistors.dat]
     set channel [open $points w]
     foreach corner $corners {
-        set wave [read_wave [require [file join $run spec modulator_dc $corner stream.txt]]]
+        set wave [read_wave [run_file $run modulator_dc $corner stream.txt]]
         foreach sign {pos neg} level {40 -40} {
             set samples [sample $wave v(clk_pos) v(dout_$sign) [vdd_of $corner] 1e-6 366]
             set density [density [lmap sample $samples {lindex $sample 1}]]
@@ -77,7 +99,7 @@ proc datasheet_plots::dc_error {run png} {
     close $channel
     set plots {}
     foreach corner $corners {
-        set csv [require [file join $run spec model $corner dc_sweep.csv]]
+        set csv [run_file $run model $corner dc_sweep.csv]
         lappend plots "'$csv' skip 1 using 1:2 with linespoints pointtype 7 pointsize 0.5 title 'model, $corner'"
     }
     lappend plots "'$points' using 1:2 with points pointtype 6 pointsize 1.2 title 'transistors, each corner'"
@@ -100,7 +122,7 @@ proc datasheet_plots::vdd_of {corner} {
 
 # 64-period running mean of the +40 nA modulator from EN, typical
 proc datasheet_plots::wakeup {run png} {
-    set wave [read_wave [require [file join $run spec modulator_dc typical stream.txt]]]
+    set wave [read_wave [run_file $run modulator_dc typical stream.txt]]
     set samples [sample $wave v(clk_pos) v(dout_pos) 1.8 1e-6 366]
     set ys [lmap sample $samples {lindex $sample 1}]
     set final [density $ys]
