@@ -243,16 +243,75 @@ outside CI used the schematic of every cell.
        testbench and its rows; `make sine`, recorded in "Long runs of the
        modulator" (three attempts; the third, with a raised to 2.75 and
        reltol 1e-5, reads 58.78, 59.03 and 58.77 dB at typical, slow and
-       fast on the schematic, with no device noise).
+       fast on the schematic, with no device noise); the model's sndr row
+       at every corner in CI, held against those runs ("HAZLO real-number
+       model", Section 4), and `make sweep` over input level.
    * - D8
      - The agreement row cannot tell a fitted model from an ideal one.
-     - The agreement bench is to print the ideal model's figure beside the
-       fitted model's.
-     - noise testbench, run by the model at each corner, with the gain
-       against a transient run printed (-1.7 to -2.4 %, "HAZLO real-number
-       model", Section 3).
+     - The agreement testbench prints the ideal model's figure beside the
+       fitted model's, and the density moved by each constant.
+     - agreement testbench in CI at every corner. At typical (run in
+       "HAZLO real-number model", Section 5) the fitted model reads
+       +0.109 / -0.036 %FS against the transistors and the ideal model
+       +0.327 / -0.291 %FS; the DAC current and the lags move the density
+       most.
 
-4 Changes against the plan
+4 Review of the drawn loop filter
+---------------------------------
+
+A review of the drawn loop filter and the modulator around it found the
+faults E1 to E9 below. Their fixes are not built yet, and the table says
+what covers each today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - ID
+     - Fault
+     - Covered by today
+   * - E1
+     - Figures that rest on the floating gates' charge rest on the solver:
+       modulator_dc at typical moves by 0.65 %FS between reltol 1e-4 and
+       1e-6.
+     - Nothing yet. The converged setting is still to be found; the
+       agreement figures state the solver's share ("HAZLO real-number
+       model", Section 5).
+   * - E2
+     - The qfg_drift testbench drives its replica switches through a
+       low-pass, so it linearises a leak that the bit pattern rectifies.
+     - Nothing yet; the qfg_drift row is pending.
+   * - E3
+     - The first integrator grows by 1.9 % a period, a right-half-plane
+       pole near 300 Hz, whose cause is not found.
+     - The loop_filter testbench prints the leak at every corner and the
+       model carries it (LEAK); no row bounds it yet.
+   * - E4
+     - Wake-up away from +40 nA.
+     - Found sound by the review's runs; no change.
+   * - E5
+     - The offset row is missed, and a 16-seed figure reads over 8 nA in
+       about half of the draws.
+     - offset row, pending ("Offset shares").
+   * - E6
+     - The main job and CI take over 40 and 50 minutes.
+     - The CI wall time is recorded in the README.
+   * - E7
+     - The overload detector's count rests on a 6.7 fF capacitor with no
+       mismatch run.
+     - Nothing yet.
+   * - E8
+     - Stale comments, reset_release at +40 nA only, the comparator's SR
+       latch undefined with EN low, gate capacitance to the clocks not
+       broken out.
+     - Nothing yet.
+   * - E9
+     - The overload detector's latch is flipped by the solver in ordinary
+       operation at slow, -6 dBFS.
+     - Nothing yet; the model's overload logic and `make sweep` count
+       clears on the model only.
+
+5 Changes against the plan
 --------------------------
 
 The QFG reset switches are driven by CLR, which is RST or not EN, and not by

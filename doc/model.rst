@@ -273,3 +273,80 @@ because that is how a conductance acts.
 The SNDR of the model is therefore set mainly by the G10 mirror's diode,
 and a faster mirror (a smaller diode capacitance, or more current in the
 first stage) is the lever for the stretch row of 60 dB.
+
+5 Agreement with the transistors
+--------------------------------
+
+tools/agreement.tcl, the agreement testbench, runs modulator_dc on the
+transistors (extracted loop filter) at the corner, and beside it the
+model's block testbenches and the model at +40 nA and -40 nA for the same
+366 periods, with the same density measurement (DOUT at the falling CLK
+edges, triangular weights over the last 256 periods). The model runs
+without its noise, as the transistor transient has none. It prints the
+fitted model's density less the transistors' (density_delta_pct, the
+specification's row), the ideal model's beside it (every constant at its
+design value: I_DAC 100 nA, no offset, lag, leak, curvature or t_d), and
+the density moved by each constant when that constant alone is set to its
+ideal value in the fitted model (moved_by_NAME).
+
+The run `signoff sim signoff/hazlo.toml agreement --corner typical` on the
+committed cells read the figures below. Over the corners the figures are in
+the CI run that the README names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, typical
+     - +40 nA
+     - -40 nA
+   * - Transistor density
+     - 0.39668
+     - -0.39704
+   * - Fitted model density
+     - 0.39777
+     - -0.39741
+   * - Ideal model density
+     - 0.39995
+     - -0.39995
+   * - Fitted model less transistors (density_delta_pct)
+     - +0.109 %FS
+     - -0.036 %FS
+   * - Ideal model less transistors
+     - +0.327 %FS
+     - -0.291 %FS
+   * - Moved by I_DAC_ZERO, I_DAC_ONE
+     - -0.121, +0.254 %FS
+     - -0.133, +0.109 %FS
+   * - Moved by K_NODE (the input node's lag)
+     - +0.158 %FS
+     - -0.133 %FS
+   * - Moved by TAU_MIRROR, T_D
+     - +0.073, +0.061 %FS
+     - -0.097, +0.061 %FS
+   * - Moved by I_OFFSET, LEAK, CURVE2, CURVE3, DAC slopes
+     - 0.00 to 0.04 %FS each
+     - 0.00 to 0.05 %FS each
+
+The transistors sit 0.3 %FS inside the ideal density on both sides, a gain
+error of about -0.8 %. The fitted model takes up two thirds of it at
++40 nA and seven eighths at -40 nA. The constants that move the density are
+the DAC current as the first integrator sees it (99.76 nA, -0.24 %), which
+moves it by 0.1 to 0.25 %FS, and the lags in the loop, the input node's
+(K_NODE) and the G10 mirror's (TAU_MIRROR) with t_d, which move it by 0.06
+to 0.16 %FS each: a lag delays the DAC's step against the clock and so
+changes the charge of each bit. Offset, leak, curvature and the DAC's
+slope move it by 0.05 %FS or less. The moves do not add exactly, because
+each constant changes the whole trajectory of bits.
+
+The ideal model also sits within 1 %FS of the transistors, as does every
+transistor density of the ideal figure, so this row alone cannot tell the
+fitted model from the ideal one; the printed ideal figure and the moves
+above are what show the fitted constants at work. The densities come in
+steps of 0.0121 %FS, the smallest change that the triangular weights of
+256 bits can show. The transistor figure rests on the charge of the
+floating QFG gates, and it has not yet been shown to converge with the
+solver's tolerance: the plan's review ("Review of the drawn loop filter",
+E1) read modulator_dc at typical move by 0.65 %FS between reltol 1e-4, at
+which every modulator testbench runs, and 1e-6. Until the converged
+setting is found, a difference under that size between the model and the
+transistors is within the solver's share.
