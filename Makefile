@@ -115,9 +115,13 @@ test-tools:
 	tclsh tests/model.tcl
 
 # Both configurations run at once, each on its share of the 8 cores, and
-# each prints its log when done.
+# each prints its log when done. Memory sets the shares as much as cores:
+# a loop_filter run of the loop filter's configuration takes 4 GB and the
+# model's and agreement testbenches up to 2.8 GB each, and three loop_filter
+# runs at once beside the model runs exhausted 23 GB; one job for the loop
+# filter's configuration keeps the whole under about 19 GB.
 JOBS_hazlo             := 6
-JOBS_hazlo_loop_filter := 3
+JOBS_hazlo_loop_filter := 1
 export JOBS_hazlo JOBS_hazlo_loop_filter
 
 signoff: netlist layout

@@ -35,7 +35,7 @@ namespace eval model {
 # The loop_filter testbench at 0 nA only: the pulsed copies at +40 nA and
 # the doubled pulse do not bear on the constants, and leaving them out
 # halves the run.
-proc model::loop_filter_start {folder header netlist} {
+proc model::loop_filter {folder header netlist} {
     variable root
     set edits {
         {^x(w0|r40|a40|b40|c40|d40|e40|f40) [^\n]*\n\+[^\n]*\n} {}
@@ -47,12 +47,7 @@ proc model::loop_filter_start {folder header netlist} {
         {^foreach copy \$forty\n[^\n]*\n[^\n]*\n[^\n]*\n[^\n]*\n} {}
         {^tran 100n 560u$} {tran 100n 510u}
     }
-    blocks::start $folder [file join $root tb loop_filter.spice] $header $netlist $edits
-}
-
-proc model::loop_filter_finish {folder} {
-    variable root
-    blocks::finish $folder [file join $root tb loop_filter.spice]
+    blocks::simulate $folder [file join $root tb loop_filter.spice] $header $netlist $edits
     set arguments [list [file join $folder response.txt] -height 0.2 -reference {0 r0}]
     foreach copy {a0 b0 c0 d0} start {355e-6 365e-6 375e-6 385e-6} {
         lappend arguments -pulse [list 0 $copy $start]
@@ -60,16 +55,13 @@ proc model::loop_filter_finish {folder} {
     return [blocks::tool loop_response.tcl $arguments]
 }
 
-# Every block testbench that the model takes a constant from, at one corner.
-# The loop_filter testbench, the longest, runs beside the others, which run
-# one after another: two threads in all.
+# Every block testbench that the model takes a constant from, at one corner,
+# one after another. The loop_filter and lag testbenches hold five to ten
+# copies of the extracted loop filter and take 1.5 and 2.1 GB each, so they
+# do not run side by side.
 proc model::measure {folder header netlist} {
-    set pid [loop_filter_start [file join $folder loop_filter] $header $netlist]
-    if {[catch {measure_rest $folder $header $netlist} figures options]} {
-        blocks::stop $pid
-        return -options $options $figures
-    }
-    dict set figures loop [loop_filter_finish [file join $folder loop_filter]]
+    set figures [measure_rest $folder $header $netlist]
+    dict set figures loop [loop_filter [file join $folder loop_filter] $header $netlist]
     return $figures
 }
 
