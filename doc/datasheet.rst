@@ -426,15 +426,18 @@ delay 0.34 to 0.38 T and the growth 1.9 to 2.0 % a period.
 8 Input range and overload
 --------------------------
 
-The DAC sets the full scale at ±100 nA. The loop converts at ±90 nA with no
-lock-up and no clear, with density errors within ±0.7 %FS ("Long runs of the
-modulator", Section 2). Beyond about 95 % of full scale the quantiser
-saturates and the states run away; the overload detector then sees a run of
-52 to 58 equal bits, raises OVL and clears both states for five periods,
-after which the loop starts again. After a burst of +150 nA the loop was
-back within 0.05 of the right density 0.8 ms after the burst ended. The
-model's SNDR against input level (Section 10) falls at 0 dBFS, where the
-peaks of the sine reach full scale and the detector acts.
+The DAC sets the full scale at ±100 nA. On the transistors the loop
+converts DC inputs of ±90 nA with no lock-up and no clear, with density
+errors within ±0.7 %FS, and after a burst of +150 nA it was back within
+0.05 of the right density 0.8 ms after the burst ended ("Long runs of the
+modulator", Section 2; schematic, outside CI). On the model a sine whose
+peaks reach -1 dBFS (89 nA) converts with no clear at every corner, and one
+whose peaks reach full scale makes the states run away: the overload
+detector sees a run of equal bits, raises OVL and clears both states for
+five periods, 36 times in 8192 periods, and the SNDR falls to 24 dB
+(Section 10, `make sweep`). The overload testbench on the transistors
+clears at the 52nd to 58th equal bit. The usable input range is therefore
+±90 nA, and the SNDR is highest at -3 to -4 dBFS.
 
 9 Wake-up and reset
 -------------------

@@ -350,3 +350,41 @@ E1) read modulator_dc at typical move by 0.65 %FS between reltol 1e-4, at
 which every modulator testbench runs, and 1e-6. Until the converged
 setting is found, a difference under that size between the model and the
 transistors is within the solver's share.
+
+6 SNDR over input level
+-----------------------
+
+`make sweep` runs tools/sweep.tcl at each corner through `signoff sim
+tb/model.toml sweep`: the model's block testbenches measure the constants
+at that corner on the extracted loop filter, and the model, with its noise
+on (seed 1), converts a 122.07 Hz sine from -60 dBFS to 0 dBFS in 3 dB
+steps and in 1 dB steps from -6 dBFS, 8192 periods after 100 of wake-up,
+by the same FFT as the sndr row. It writes build/long/sweep_CORNER.csv
+(level, SNDR, HD2, HD3 and the number of overload clears) and a PNG of it;
+the datasheet's curve joins the three.
+
+.. list-table:: SNDR in dB, the run of `make sweep` named below
+   :header-rows: 1
+
+   * - Level (dBFS)
+     - Typical
+     - Slow
+     - Fast
+%ROWS%
+
+The peak is 56.97 dB at -3 dBFS at typical, 57.90 dB at -4 dBFS at slow
+and 58.28 dB at -3 dBFS at fast. Above -3 dBFS the SNDR falls as HD3 rises
+(-53 to -56 dBc at -1 dBFS), and at 0 dBFS, where the peaks of the sine
+reach the DAC current, the states run away and the overload detector
+clears the loop 36 times in the 8192 periods at every corner: the SNDR
+falls to 24 dB. No clear happens at -1 dBFS or below. Between -36 and
+-6 dBFS the SNDR rises by about 0.9 dB a dB; under -42 dBFS it falls more
+slowly than the level, and from -51 to -45 dBFS the third harmonic's bins
+read -10 to -16 dBc. At -48 dBFS at typical the spectrum holds a tone in
+bin 30, three times the signal's bin, 13 dB under the signal; the model's
+curvature (CURVE3) gives a third harmonic far under that at such a level,
+so the tone is the 1-bit quantiser's own pattern, which the model's noise,
+63 dB under full scale, does not break up. The SNDR
+crosses 0 dB at about -64 dBFS by extrapolation from -60 dBFS, so the
+dynamic range is about 60 dB; the specification asks for the SNDR at
+-3 dBFS alone, and the sweep is recorded, not judged.

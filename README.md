@@ -7,7 +7,12 @@ a differential sensor current of ±100 nA full scale into a 1-bit stream at
 filter of quasi-floating-gate (QFG) NMOS transconductors in weak inversion,
 realising H(s) = (1 + 1.5sT)/(sT)^2 after Farshidi, "A New Approach to Design
 Low Power Continues-Time Sigma-Delta Modulators", Sections II and III. A
-third-order CIC decimator by 64 is to follow.
+third-order CIC decimator by 64 in synthesisable SystemVerilog turns the
+stream into 19-bit words at 1.5625 kS/s, and a real-number model of the
+modulator, whose constants are measured by block testbenches at each
+corner, gives the SNDR. The datasheet, doc/datasheet.rst, gives pins,
+conditions, every figure with its source, power, the realised loop filter
+and the main curves.
 
 Every analog block is a transistor-level xschem cell on the kit's devices, and
 the top level is a hand-written SPICE subcircuit. Each QFG gate sees two equal
@@ -146,9 +151,12 @@ after extraction is given in "QFG input coupling of the drawn loop filter".
 
 The project needs these tools on the machine: `signoff` (the project's
 sign-off command, see `signoff help`), ngspice, xschem, Magic, netgen,
-KLayout, tclsh and the sky130A PDK under `$PDK_ROOT`; `make layout-picture`
-also needs the klayout Python module of `$PYTHON_EXE`, and `make sine` needs
-gnuplot for its plots. The last line of `signoff run` is the verdict, and
+KLayout, tclsh, Icarus Verilog (iverilog, vvp) for the model and the CIC,
+python3 for the CIC's reference, Yosys and OpenROAD with the
+OpenROAD-flow-scripts under `$FLOW_HOME` for the CIC's flow, and the sky130A
+PDK under `$PDK_ROOT`; `make layout-picture` also needs the klayout Python
+module of `$PYTHON_EXE`, and `make sine`, `make sweep` and `make plots`
+need gnuplot for their plots. The last line of `signoff run` is the verdict, and
 only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`.
 
@@ -163,6 +171,10 @@ The make targets are listed below.
 | `make range` | +90 nA, -90 nA and the +150 nA burst at typical and slow, outside CI |
 | `make margin` | +39 nA and +41 nA at every corner and 1100 periods at +40 nA, outside CI |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, outside CI |
+| `make sweep` | the model's SNDR from -60 to 0 dBFS at every corner, outside CI (build/long/sweep_CORNER.csv and .png) |
+| `make cic` | the CIC's self-checking testbench against its Python reference, and its reset test |
+| `make flow` | the CIC through the kit's OpenROAD flow (sky130hd), timed at the slow and fast corners |
+| `make plots` | the datasheet's curves, from the last `make test` and `make sweep` |
 
 `.ci/run` installs what it needs and calls `make test` from a clean tree.
 
@@ -172,12 +184,15 @@ The make targets are listed below.
 |---|---|
 | cells/ | xschem leaf cells and symbols: loop filter, CMFB, comparator, DAC, bias |
 | spice/ | the top level, `hazlo_modulator`, and the overload detector |
+| model/ | the real-number SystemVerilog model of the modulator and its testbench |
+| rtl/ | the CIC decimator, `hazlo_cic` |
+| flow/ | the CIC's OpenROAD flow script, configuration and SDC |
 | layout/ | the Magic script of the loop filter and the script of its picture |
 | tb/ | ngspice testbenches, and the configurations of the runs outside CI |
-| tools/ | Tcl measurements of bit density, wake-up, spectra, pulse responses, stress and QFG coupling, and an ideal loop |
-| tests/ | tests of the measurements (cases/), planted faults (faults/) |
+| tools/ | Tcl measurements of bit density, wake-up, spectra, pulse responses, stress and QFG coupling, an ideal loop, the model's command testbenches and the datasheet's plots |
+| tests/ | tests of the measurements and of the model's code, the CIC's reference (cases/ holds the inputs), planted faults (faults/) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | review table, notes of design failures, budgets and the results of the runs outside CI |
+| doc/ | datasheet, review table, the model, notes of design failures, budgets and the results of the runs outside CI |
 
 ## 7 Open items
 
