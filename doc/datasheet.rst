@@ -181,10 +181,10 @@ with the least, typical and largest figure over the three corners. A row with
 one figure is judged at one corner or over the mismatch seeds, as its
 description says. "Extracted" means the loop filter as drawn and extracted
 (capacitance only) with the other blocks as schematics with estimated wire
-loads. Figures marked CI come from the CI run that the README names; the
-model figures come from the model's command testbench in the same run, whose
-constants come from block testbenches on the extracted loop filter at the
-same corner.
+loads. Figures marked CI come from the CI run of commit a4a31b2 on a clean
+clone (`make test`, 121 minutes); the model figures come from the model's
+command testbench in the same run, whose constants come from block
+testbenches on the extracted loop filter at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -234,9 +234,9 @@ same corner.
      - extracted, CI
    * - Model minus transistors, DC density at ±40 nA
      - ±1 %FS
-     -
-     -
-     -
+     - -0.35 %FS
+     - +0.11, -0.04 %FS
+     - +0.24 %FS
      - model and extracted, CI
    * - CMFB overshoot after a +20 % common-mode step
      - ≤ 10 %
@@ -374,14 +374,19 @@ same corner.
 Two rows are not met. The offset row misses by 1 nA after three recorded
 attempts ("Offset shares"), and the QFG drift row misses on the second stage,
 whose fix is analysed in note qfg_leakage. Both stand in signoff/pending.
+The stretch row of 60 dB SNDR is not met (55.85 to 57.91 dB). The DC
+density figures rest on the charge of the floating QFG gates and have not
+yet been shown to converge with the solver's tolerance; a review run read
+modulator_dc at typical 0.65 %FS apart between reltol 1e-4, at which CI
+runs, and 1e-6 ("HAZLO design review", Section 4, E1).
 
 6 Power
 -------
 
 The analog supply current at 1.8 V and 27 C is 1.44 uA (2.60 uW, supply
-testbench). The table gives the bias block's outputs at the typical corner,
-from the dac testbench of the agreement run at typical, and the rest of the
-supply current by difference. The rest is the loop filter's own mirrors,
+testbench, CI run of commit a4a31b2). The table gives the bias block's
+outputs at the typical corner, from the dac testbench of the same run, and
+the rest of the supply current by difference. The rest is the loop filter's own mirrors,
 the CMFB's discharge branches, the comparator and the overload detector.
 
 .. list-table::
@@ -455,7 +460,8 @@ which 50 us is RST.
 ---------
 
 The curves below are drawn by tools/datasheet_plots.tcl (`make plots`) from
-the files of the CI run that Section 5 quotes and from `make sweep`.
+the files of the CI run that Section 5 quotes (commit a4a31b2) and from
+`make sweep` at commit fa52321 ("HAZLO real-number model", Section 6).
 
 The model's SNDR against the level of a 122.07 Hz sine, at each corner
 (`make sweep`), is shown below.

@@ -250,11 +250,14 @@ outside CI used the schematic of every cell.
      - The agreement row cannot tell a fitted model from an ideal one.
      - The agreement testbench prints the ideal model's figure beside the
        fitted model's, and the density moved by each constant.
-     - agreement testbench in CI at every corner. At typical (run in
-       "HAZLO real-number model", Section 5) the fitted model reads
-       +0.109 / -0.036 %FS against the transistors and the ideal model
-       +0.327 / -0.291 %FS; the DAC current and the lags move the density
-       most.
+     - agreement testbench in CI at every corner ("HAZLO real-number
+       model", Section 5): the fitted model reads +0.11 / -0.04, +0.13 /
+       -0.01 and -0.35 / +0.24 %FS against the transistors at typical,
+       slow and fast, the ideal model +0.33 / -0.29, +0.27 / -0.13 and
+       +0.01 / -0.01 %FS. The fitted model is nearer at typical and slow
+       only, so at this size the row still cannot tell the two apart; the
+       moves of each constant are printed, and the DAC current and the
+       lags move the density most at typical.
 
 4 Review of the drawn loop filter
 ---------------------------------

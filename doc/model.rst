@@ -290,8 +290,8 @@ the density moved by each constant when that constant alone is set to its
 ideal value in the fitted model (moved_by_NAME).
 
 The run `signoff sim signoff/hazlo.toml agreement --corner typical` on the
-committed cells read the figures below. Over the corners the figures are in
-the CI run that the README names.
+committed cells read the figures below; the CI run of commit a4a31b2 read
+the same at typical.
 
 .. list-table::
    :header-rows: 1
@@ -338,6 +338,35 @@ changes the charge of each bit. Offset, leak, curvature and the DAC's
 slope move it by 0.05 %FS or less. The moves do not add exactly, because
 each constant changes the whole trajectory of bits.
 
+Over the corners, in the CI run of commit a4a31b2, the figures are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, +40 nA / -40 nA
+     - Typical
+     - Slow
+     - Fast
+   * - Transistor density less ideal
+     - -0.33 / +0.29 %FS
+     - -0.27 / +0.13 %FS
+     - -0.01 / +0.01 %FS
+   * - Fitted model less transistors (density_delta_pct)
+     - +0.11 / -0.04 %FS
+     - +0.13 / -0.01 %FS
+     - -0.35 / +0.24 %FS
+   * - Ideal model less transistors (ideal_delta_pct)
+     - +0.33 / -0.29 %FS
+     - +0.27 / -0.13 %FS
+     - +0.01 / -0.01 %FS
+
+At typical and slow the fitted model is nearer the transistors than the
+ideal one; at fast it is not. There the transistors read the ideal density
+to 0.01 %FS, while the fitted model reads a gain error of -0.6 to -0.9 %,
+and no single constant explains it: each moves the density by 0.01 to 0.21
+%FS, with signs that differ between +40 and -40 nA, which is what the
+trajectory's own scatter looks like.
+
 The ideal model also sits within 1 %FS of the transistors, as does every
 transistor density of the ideal figure, so this row alone cannot tell the
 fitted model from the ideal one; the printed ideal figure and the moves
@@ -361,30 +390,154 @@ on (seed 1), converts a 122.07 Hz sine from -60 dBFS to 0 dBFS in 3 dB
 steps and in 1 dB steps from -6 dBFS, 8192 periods after 100 of wake-up,
 by the same FFT as the sndr row. It writes build/long/sweep_CORNER.csv
 (level, SNDR, HD2, HD3 and the number of overload clears) and a PNG of it;
-the datasheet's curve joins the three.
+the datasheet's curve joins the three. A first run stopped at its plots,
+as gnuplot was missing on the machine; the second, with gnuplot installed,
+printed the same figures at every level and corner.
 
-.. list-table:: SNDR in dB, the run of `make sweep` named below
+.. list-table:: SNDR in dB, `make sweep` at commit fa52321 (model, constants from the extracted loop filter)
    :header-rows: 1
 
    * - Level (dBFS)
      - Typical
      - Slow
      - Fast
-%ROWS%
+   * - -60
+     - 4.23
+     - 3.93
+     - 3.42
+   * - -57
+     - 5.60
+     - 5.60
+     - 4.87
+   * - -54
+     - 8.67
+     - 8.25
+     - 7.21
+   * - -51
+     - 8.82
+     - 8.93
+     - 10.47
+   * - -48
+     - 9.86
+     - 10.69
+     - 8.26
+   * - -45
+     - 11.39
+     - 11.86
+     - 9.51
+   * - -42
+     - 14.30
+     - 15.23
+     - 13.28
+   * - -39
+     - 21.61
+     - 22.73
+     - 21.10
+   * - -36
+     - 25.94
+     - 26.50
+     - 25.46
+   * - -33
+     - 27.65
+     - 27.74
+     - 26.60
+   * - -30
+     - 32.16
+     - 32.09
+     - 33.38
+   * - -27
+     - 35.09
+     - 35.70
+     - 34.17
+   * - -24
+     - 38.31
+     - 39.23
+     - 38.44
+   * - -21
+     - 41.76
+     - 41.86
+     - 41.26
+   * - -18
+     - 44.92
+     - 44.93
+     - 44.20
+   * - -15
+     - 47.14
+     - 47.55
+     - 45.25
+   * - -12
+     - 51.25
+     - 50.29
+     - 48.59
+   * - -9
+     - 50.67
+     - 52.03
+     - 51.09
+   * - -6
+     - 53.43
+     - 55.93
+     - 52.84
+   * - -5
+     - 55.79
+     - 57.00
+     - 55.72
+   * - -4
+     - 55.99
+     - 57.90
+     - 56.09
+   * - -3
+     - 56.97
+     - 56.64
+     - 58.28
+   * - -2
+     - 55.49
+     - 55.14
+     - 57.73
+   * - -1
+     - 52.05
+     - 51.72
+     - 53.16
+   * - 0
+     - 23.95 (36 clears)
+     - 24.31 (36 clears)
+     - 24.56 (36 clears)
 
 The peak is 56.97 dB at -3 dBFS at typical, 57.90 dB at -4 dBFS at slow
-and 58.28 dB at -3 dBFS at fast. Above -3 dBFS the SNDR falls as HD3 rises
+and 58.28 dB at -3 dBFS at fast. The sweep's -3 dBFS point is a sine of
+70.79 nA, and the sndr row's 70.711 nA (full scale over the square root of
+two); at typical the two read 56.97 and 55.85 dB, at slow 56.64 and
+57.46 dB, at fast 58.28 and 57.91 dB. An amplitude 0.1 % apart moves one
+8192-period run by up to 1.1 dB, which is the scatter of a single
+trajectory, so the sndr row's margin of 1.85 dB at typical is about one
+such scatter. Above -3 dBFS the SNDR falls as HD3 rises
 (-53 to -56 dBc at -1 dBFS), and at 0 dBFS, where the peaks of the sine
 reach the DAC current, the states run away and the overload detector
 clears the loop 36 times in the 8192 periods at every corner: the SNDR
 falls to 24 dB. No clear happens at -1 dBFS or below. Between -36 and
--6 dBFS the SNDR rises by about 0.9 dB a dB; under -42 dBFS it falls more
+-6 dBFS the SNDR rises by 0.9 to 1.0 dB a dB; under -42 dBFS it falls more
 slowly than the level, and from -51 to -45 dBFS the third harmonic's bins
-read -10 to -16 dBc. At -48 dBFS at typical the spectrum holds a tone in
+read -10 to -20 dBc. At -48 dBFS at typical the spectrum holds a tone in
 bin 30, three times the signal's bin, 13 dB under the signal; the model's
 curvature (CURVE3) gives a third harmonic far under that at such a level,
 so the tone is the 1-bit quantiser's own pattern, which the model's noise,
-63 dB under full scale, does not break up. The SNDR
-crosses 0 dB at about -64 dBFS by extrapolation from -60 dBFS, so the
-dynamic range is about 60 dB; the specification asks for the SNDR at
--3 dBFS alone, and the sweep is recorded, not judged.
+63 dB under full scale, does not break up. The SNDR is 3.4 to 4.2 dB at
+-60 dBFS, so the dynamic range is a little over 60 dB; the specification
+asks for the SNDR at -3 dBFS alone, and the sweep is recorded, not judged.
+
+7 Planted fault of the model
+----------------------------
+
+tests/faults/second_stage_units.patch is a slip that a designer could make
+in the bias block: the I_T20 sources of both halves are drawn with the
+three units of the I_T21 sources in place of seven, so I_T20 / I_T21, which
+sets the direct-path coefficient, falls from 7/3 to 1. Every block of the
+loop still works, and no row of the bias block or the DAC judges the ratio.
+The model's block testbenches measure it: the dac testbench reads DIRECT = 1
+and the loop_filter testbench a = 1.18 at typical (2.75 without the fault),
+and the model then runs with too little zero to take up the loop's excess
+delay. Its sndr row catches the fault: in the fault's run of the CI run of
+commit a4a31b2, sndr_db read 22.26 dB at typical, 21.87 dB at slow and 32.89
+dB at fast, against 54 dB, with 11 and 6 overload clears in 8192 periods at
+typical and slow and none at fast. The model's bench is the shortest that
+judges the SNDR; the loop_filter testbench alone shows the fall of a, but no
+row bounds a.

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 # Usage: tclsh tools/datasheet_plots.tcl RUN SWEEP OUT
 #   RUN    the folder that `signoff run signoff/hazlo.toml` leaves
-#          (build/signoff/hazlo), with BENCH/CORNER folders under it
+#          (build/signoff/hazlo), with spec/BENCH/CORNER folders under it
 #   SWEEP  the folder with the sweep_CORNER.csv files of `make sweep`
 #   OUT    the folder for the PNG files
 
@@ -26,26 +26,10 @@ proc datasheet_plots::require {path} {
     return $path
 }
 
-# The one file under folder whose path ends in BENCH/CORNER/NAME, wherever
-# signoff placed the bench's run folders
+# A file of one bench's run at one corner: signoff keeps each in
+# spec/BENCH/CORNER under the run's folder
 proc datasheet_plots::run_file {folder bench corner name} {
-    set found [find $folder [file join $bench $corner $name]]
-    if {[llength $found] != 1} {
-        error "[llength $found] files $bench/$corner/$name under $folder"
-    }
-    return [lindex $found 0]
-}
-
-proc datasheet_plots::find {folder tail} {
-    set found {}
-    foreach path [glob -nocomplain -directory $folder *] {
-        if {[file isdirectory $path]} {
-            lappend found {*}[find $path $tail]
-        } elseif {[string match */$tail $path]} {
-            lappend found $path
-        }
-    }
-    return $found
+    return [require [file join $folder spec $bench $corner $name]]
 }
 
 # ------------------------------------------------------------------------------
@@ -105,7 +89,7 @@ proc datasheet_plots::dc_error {run png} {
     lappend plots "'$points' using 1:2 with points pointtype 6 pointsize 1.2 title 'transistors, each corner'"
     gnuplot [list \
         "set terminal pngcairo size 640,420" "set output '$png'" \
-        "set datafile separator ','" "set grid" "set key bottom left" \
+        "set datafile separator ','" "set grid" "set key at 95,-0.9 right top" \
         "set xrange \[-100:100\]" "set yrange \[-3.5:3.5\]" \
         "set xlabel 'DC input I(INP) - I(INN) (nA)'" \
         "set ylabel 'Density error (%FS), 256-period window'" \

@@ -54,16 +54,23 @@ high), after which the loop starts again.
 
 The figures below come from one CI run (`make test`: `signoff run` on
 signoff/hazlo.toml and signoff/hazlo_loop_filter.toml at once) on a clean
-clone with an empty HOME and nothing else running on the 8 cores. It took
-52 minutes (3130 s, commit 78a8488); its longest run was modulator_dc at
-typical, 41 minutes on one thread. The qfg_drift row comes from the CI run of
-commit b87f2c6 (57 minutes, 3409 s), which has the same cells and the
-rewritten qfg_drift testbench; the other rows were not compared between the
-two runs.
-Every testbench of both configurations simulates the loop filter as drawn and
-extracted (capacitance only); the CMFB, comparator, DAC, bias block and
-overload detector are schematics with estimated wire loads. Rows of the
-specification come first, then rows of the project's own from the reviews.
+clone of commit a4a31b2 with an empty HOME and nothing else running on the 8
+cores but, for its first 12 minutes, one low-priority model run of `make
+sweep`. It took 121 minutes (7287 s), against an aim of 30 minutes; its
+longest run was the agreement testbench at typical, 44 minutes, whose
+modulator_dc transient runs beside the model's block testbenches, and the
+planted faults took the last 37 minutes, most of it the model's runs of
+second_stage_units. The loop filter's configuration ran one job at a time for
+memory (note ci_memory), and the machine's memory in use, sampled every 15 s,
+peaked at 13.9 GB of 23 GB. Each row's range over the corners is the same as
+in the earlier CI run of commit 78a8488 on the same cells, and the qfg_drift
+figure as in that of commit b87f2c6. Every testbench of both configurations
+simulates the loop filter as drawn and extracted (capacitance only); the CMFB,
+comparator, DAC, bias block and overload detector are schematics with
+estimated wire loads. The model's rows come from the model, whose constants
+its block testbenches measured at the same corner on the extracted loop
+filter, and the CIC's from Icarus and the routed OpenROAD database. Rows of
+the specification come first, then rows of the project's own from the reviews.
 A row marked pending stands in signoff/pending with its reason.
 
 | Row | Limit | Typical | Slow | Fast |
@@ -74,9 +81,12 @@ A row marked pending stands in signoff/pending with its reason.
 | Analog power at 1.8 V (supply) | ≤ 12 uW | 2.60 uW | | |
 | Power-down current at 70 C (supply) | ≤ 100 nA | | | 3.67 nA |
 | CMFB overshoot, +20 % common-mode step (cmfb_step) | ≤ 10 % | 0.02 % | 0.01 % | 0.06 % |
-| SNDR, model | ≥ 54 dB | not built (pending) | | |
-| Model against transistors | ±1 %FS | not built (pending) | | |
-| CIC function, reset, slack, routing | | not built (pending) | | |
+| SNDR at -3 dBFS, 8192-point Hann FFT (model) | ≥ 54 dB (stretch 60) | 55.85 dB | 57.46 dB | 57.91 dB |
+| Model less transistors, density at +40 nA / -40 nA (agreement) | ±1 %FS | +0.11 / -0.04 %FS | +0.13 / -0.01 %FS | -0.35 / +0.24 %FS |
+| Ideal model less transistors, printed beside it (agreement) | | +0.33 / -0.29 %FS | +0.27 / -0.13 %FS | +0.01 / -0.01 %FS |
+| CIC words unlike the reference, unknown bits after reset (cic_bench) | 0, 0 | 0, 0 | | |
+| CIC worst setup / hold slack of slow and fast, 5 % derate (cic_flow) | ≥ 0 ns | 7980.9 / 0.095 ns | | |
+| CIC routing violations (cic_flow) | 0 | 0 | | |
 | Density, DOUT forced high minus low during RST (reset_release) | ±1 %FS | +0.02 %FS | +0.27 %FS | -0.02 %FS |
 | Wake-up spread after wake-up (modulator_dc) | ≤ 0.045 | 0.041 | 0.040 | 0.038 |
 | I_DAC against IREF (dac) | ±1.5 % | -0.25 % | -0.55 % | +0.05 % |
@@ -105,6 +115,17 @@ qfg_leakage gives the cause and three recorded attempts: the fix of two
 series switches with a replica brings G00 to 0.11 mV on a copy of the
 schematic, but the second stage needs a larger scale before it can take
 the fix, and the fix is not built yet.
+
+The model's SNDR meets 54 dB at every corner and misses the stretch row of
+60 dB; at typical its margin of 1.85 dB is about the scatter of one
+8192-period run ("HAZLO real-number model", Section 6). The agreement row is
+met at every corner, but it cannot tell the fitted model from the ideal one:
+at typical and slow the fitted model is nearer the transistors, at fast the
+ideal one, and the transistor densities themselves move by up to 0.65 %FS
+with the solver's tolerance ("HAZLO real-number model", Section 5). The four
+planted faults are caught: dac_source_width by dac_gain (+6.0 to +6.3 %),
+second_stage_units by sndr (21.9 to 32.9 dB), cic_comb_delay by cic_function
+(922 words unlike the reference) and input_unit_net by LVS.
 
 Outside CI, on the schematic with the committed cells (`make sine`, third
 recorded attempt, reltol 1e-5), the modulator at -3 dBFS reaches 58.78,
@@ -196,6 +217,13 @@ The make targets are listed below.
 
 ## 7 Open items
 
-The model, its agreement with the transistors, the CIC decimator and its flow,
-the datasheet and the planted faults of the model and the CIC are not built
-yet. They and every unmet row stand in `signoff/pending`, which CI prints.
+Every part of the specification is built. Two rows are not met and stand in
+`signoff/pending`, which CI prints: the offset row (after three recorded
+attempts, "Offset shares") and the project's own qfg_drift row (note
+qfg_leakage). The stretch row of 60 dB SNDR is printed and not met (the
+model reads 55.9 to 58.3 dB; "HAZLO real-number model", Section 4, names the
+G10 mirror's diode as the lever). The review of the drawn loop filter found
+E1 to E9 ("HAZLO design review", Section 4): the figures that rest on the
+floating gates' charge have not yet been shown to converge with the solver's
+tolerance, the first integrator grows by 1.9 % a period, and the overload
+detector's latch can be flipped by the solver; these are the next work.
