@@ -306,3 +306,72 @@ from the written bit files, outside the make target (4096-point Hann
 transforms with tools/spectrum.tcl's figures, tone in bin 5, band to bin
 32). The transient has no device noise, so the SNDR with noise is for the
 model's .noise figures to give.
+
+5 Solver settings and the floating gates' charge, first runs
+------------------------------------------------------------
+
+The densities of modulator_dc rest on the charge of the floating QFG
+gates, which the solver does not hold exactly (the plan's review, "Review
+of the drawn loop filter", E1). These first runs look for a setting at
+which the densities converge. Each is tb/modulator_dc.spice at typical on
+the extracted loop filter (cells of commit 66e0268), run by `signoff sim`
+through a configuration outside the repository with the same
+post-processing as CI, with one line of the deck changed as the table
+says. They ran five at once, one thread each, on an otherwise idle
+machine. The gear 1e-5 and 1e-6 rows are the review's runs, not made here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (the deck's .option line, or its tran line)
+     - +40 nA
+     - -40 nA
+     - Wake-up
+     - Spread
+   * - gear, reltol 1e-4 (as committed; CI of commit a4a31b2)
+     - -0.33 %FS
+     - +0.30 %FS
+     - 0.679 ms
+     - 0.041
+   * - gear, reltol 1e-4, maximum step 25 ns (`tran 100n 3.665m 0 25n`)
+     - +0.03 %FS
+     - +0.02 %FS
+     - 0.669 ms
+     - 0.037
+   * - trap, reltol 1e-4
+     - +0.19 %FS
+     - -0.13 %FS
+     - 0.669 ms
+     - 0.036
+   * - trap, reltol 1e-5
+     - +0.52 %FS
+     - -0.55 %FS
+     - 0.669 ms
+     - 0.032
+   * - gear, reltol 1e-5 (review)
+     - +0.44 %FS
+     - -0.49 %FS
+     - 0.669 ms
+     - not given
+   * - gear, reltol 1e-6 (review)
+     - +0.32 %FS
+     - -0.33 %FS
+     - 0.669 ms
+     - 0.034
+
+No two settings here agree within 0.1 %FS, so none of them is shown to be
+converged. The figures at +40 nA span 0.85 %FS, and the sign of the gain
+error follows the setting, not a trend with the tolerance: tightening
+reltol by ten moves gear from -0.33 to +0.44 %FS and trap from +0.19 to
++0.52 %FS. The wake-up is 0.669 ms in every run but the committed one
+(0.679 ms). A run at gear, reltol 3e-6 was started beside these and had not
+finished when this was written; it is not recorded.
+
+The spread between settings is not the scatter of the density
+measurement: the ideal model (model::ideal) run at +40 nA times
+1 + k 1e-4 (k = 0 to 9) through agreement::model_density of
+tools/agreement.tcl, called from a script outside the repository, reads
+density errors within -0.017 to +0.024 %FS. The solver's share of a modulator_dc figure is
+therefore up to about 0.85 %FS, and any density figure quoted to better
+than that, the agreement row's among them, rests on the solver until a
+converged setting is found.
