@@ -318,7 +318,8 @@ the extracted loop filter (cells of commit 66e0268), run by `signoff sim`
 through a configuration outside the repository with the same
 post-processing as CI, with one line of the deck changed as the table
 says. They ran five at once, one thread each, on an otherwise idle
-machine. The gear 1e-5 and 1e-6 rows are the review's runs, not made here.
+machine. The gear 1e-6 row is the review's run, not made here; the gear
+1e-5 run made here repeats the review's densities to 0.01 %FS.
 
 .. list-table::
    :header-rows: 1
@@ -348,11 +349,11 @@ machine. The gear 1e-5 and 1e-6 rows are the review's runs, not made here.
      - -0.55 %FS
      - 0.669 ms
      - 0.032
-   * - gear, reltol 1e-5 (review)
+   * - gear, reltol 1e-5 (here; the review read the same densities)
      - +0.44 %FS
      - -0.49 %FS
      - 0.669 ms
-     - not given
+     - 0.033
    * - gear, reltol 1e-6 (review)
      - +0.32 %FS
      - -0.33 %FS
@@ -364,8 +365,10 @@ converged. The figures at +40 nA span 0.85 %FS, and the sign of the gain
 error follows the setting, not a trend with the tolerance: tightening
 reltol by ten moves gear from -0.33 to +0.44 %FS and trap from +0.19 to
 +0.52 %FS. The wake-up is 0.669 ms in every run but the committed one
-(0.679 ms). A run at gear, reltol 3e-6 was started beside these and had not
-finished when this was written; it is not recorded.
+(0.679 ms). A run at gear, reltol 3e-6 was started beside these and was
+stopped unfinished after 75 minutes; it is not recorded. Trap at 1e-4
+took 29 minutes, the 25 ns step 46, trap at 1e-5 48 and gear at 1e-5 64
+(the committed setting took 40 minutes in CI, beside CI's other runs).
 
 The spread between settings is not the scatter of the density
 measurement: the ideal model (model::ideal) run at +40 nA times
