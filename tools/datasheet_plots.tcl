@@ -75,7 +75,7 @@ proc datasheet_plots::dc_error {run png} {
     foreach corner $corners {
         set wave [read_wave [run_file $run modulator_dc $corner stream.txt]]
         foreach sign {pos neg} level {40 -40} {
-            set samples [sample $wave v(clk_pos) v(dout_$sign) [vdd_of $corner] 1e-6 366]
+            set samples [sample $wave v(clk_pos) v(dout_$sign) [vdd_of $corner] 1e-6 $::bitstream::periods]
             set density [density [lmap sample $samples {lindex $sample 1}]]
             puts $channel [format "%d,%.4f" $level [expr {100.0 * ($density - $level / 100.0)}]]
         }
@@ -107,15 +107,18 @@ proc datasheet_plots::vdd_of {corner} {
 # 64-period running mean of the +40 nA modulator from EN, typical
 proc datasheet_plots::wakeup {run png} {
     set wave [read_wave [run_file $run modulator_dc typical stream.txt]]
-    set samples [sample $wave v(clk_pos) v(dout_pos) 1.8 1e-6 366]
+    set samples [sample $wave v(clk_pos) v(dout_pos) 1.8 1e-6 $::bitstream::periods]
     set ys [lmap sample $samples {lindex $sample 1}]
     set final [density $ys]
+    set high [expr {$final + $::bitstream::band}]
+    set low  [expr {$final - $::bitstream::band}]
     set scratch [file join /tmp hazlo_plots_[pid]]
     file mkdir $scratch
     set data [file join $scratch wakeup.dat]
     set channel [open $data w]
-    for {set k 63} {$k < [llength $ys]} {incr k} {
-        set mean [expr {double([::tcl::mathop::+ {*}[lrange $ys $k-63 $k]]) / 64.0}]
+    set n $::bitstream::running
+    for {set k [expr {$n - 1}]} {$k < [llength $ys]} {incr k} {
+        set mean [expr {double([::tcl::mathop::+ {*}[lrange $ys [expr {$k - $n + 1}] $k]]) / $n}]
         puts $channel [format "%.6f %.5f" [expr {1e3 * ([lindex $samples $k 0] - 1e-6)}] $mean]
     }
     close $channel
@@ -125,8 +128,8 @@ proc datasheet_plots::wakeup {run png} {
         "set xlabel 'Time from EN (ms)'" \
         "set ylabel '64-period running mean of y'" \
         "set title 'Wake-up at +40 nA, transistors, typical'" \
-        "set arrow from 0,[expr {$final + 0.05}] to 3.7,[expr {$final + 0.05}] nohead dashtype 2" \
-        "set arrow from 0,[expr {$final - 0.05}] to 3.7,[expr {$final - 0.05}] nohead dashtype 2" \
+        "set arrow from 0,$high to 3.7,$high nohead dashtype 2" \
+        "set arrow from 0,$low to 3.7,$low nohead dashtype 2" \
         "set arrow from 1.0,0 to 1.0,0.6 nohead dashtype 3" \
         "plot '$data' using 1:2 with steps"]
     file delete -force $scratch
