@@ -117,9 +117,10 @@ test-tools:
 # Both configurations run at once, each on its share of the 8 cores, and
 # each prints its log when done. Memory sets the shares as much as cores:
 # a loop_filter run of the loop filter's configuration takes 4 GB and the
-# model's and agreement testbenches up to 2.8 GB each, and three loop_filter
-# runs at once beside the model runs exhausted 23 GB; one job for the loop
-# filter's configuration keeps the whole under about 19 GB.
+# model's and agreement testbenches up to 2.8 GB each; three loop_filter
+# runs at once beside the model runs (and a `make sweep`) exhausted 23 GB
+# (note ci_memory). One job for the loop filter's configuration keeps the
+# whole under about 19 GB by estimate; the green run peaked at 13.9 GB.
 JOBS_hazlo             := 6
 JOBS_hazlo_loop_filter := 1
 export JOBS_hazlo JOBS_hazlo_loop_filter

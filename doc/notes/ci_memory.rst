@@ -30,9 +30,11 @@ with modulator_dc and the sweep passed the machine's 23 GB.
 Fix
 ---
 
-The model's block testbenches run one after another (2.1 GB at the most), so
-a model testbench takes at most 2.1 GB and an agreement testbench, whose
-modulator_dc runs beside them, 2.8 GB. The loop filter's configuration runs
-one job at a time (4.0 GB at the most), beside six jobs of the modulator's,
-which keeps the whole under about 19 GB. Nothing else runs beside CI. The
-memory of the next CI run is in the README with its wall time.
+The model's block testbenches run one after another, so a model testbench
+takes at most 2.1 GB and an agreement testbench, whose modulator_dc runs
+beside them, 2.8 GB. The loop filter's configuration runs one job at a time
+(4.0 GB at the most) beside six jobs of the modulator's, which by estimate
+keeps the whole under about 19 GB. The next CI run, of commit a4a31b2 with
+nothing beside it but one low-priority model run for its first 12 minutes,
+peaked at 13.9 GB (sampled every 15 s) and was green; its wall time is in
+the README.
