@@ -376,9 +376,10 @@ attempts ("Offset shares"), and the QFG drift row misses on the second stage,
 whose fix is analysed in note qfg_leakage. Both stand in signoff/pending.
 The stretch row of 60 dB SNDR is not met (55.85 to 57.91 dB). The DC
 density figures rest on the charge of the floating QFG gates and have not
-yet been shown to converge with the solver's tolerance; a review run read
-modulator_dc at typical 0.65 %FS apart between reltol 1e-4, at which CI
-runs, and 1e-6 ("HAZLO design review", Section 4, E1).
+yet been shown to converge with the solver's tolerance: six runs of
+modulator_dc at typical over solver settings read +40 nA from -0.33 to
++0.52 %FS, and no two agreed within 0.1 %FS ("Long runs of the modulator",
+Section 5; "HAZLO design review", Section 4, E1).
 
 6 Power
 -------

@@ -277,7 +277,9 @@ what covers each today.
      - Figures that rest on the floating gates' charge rest on the solver:
        modulator_dc at typical moves by 0.65 %FS between reltol 1e-4 and
        1e-6.
-     - Nothing yet. The converged setting is still to be found; the
+     - First runs of modulator_dc over six solver settings ("Long runs
+       of the modulator", Section 5): +40 nA reads -0.33 to +0.52 %FS and
+       no two settings agree within 0.1 %FS, so none is converged yet. The
        agreement figures state the solver's share ("HAZLO real-number
        model", Section 5).
    * - E2

@@ -376,9 +376,10 @@ steps of 0.0121 %FS, the smallest change that the triangular weights of
 floating QFG gates, and it has not yet been shown to converge with the
 solver's tolerance: the plan's review ("Review of the drawn loop filter",
 E1) read modulator_dc at typical move by 0.65 %FS between reltol 1e-4, at
-which every modulator testbench runs, and 1e-6. Until the converged
-setting is found, a difference under that size between the model and the
-transistors is within the solver's share.
+which every modulator testbench runs, and 1e-6, and the later runs over six
+settings spread by 0.85 %FS at +40 nA ("Long runs of the modulator",
+Section 5). Until the converged setting is found, a difference under that
+size between the model and the transistors is within the solver's share.
 
 6 SNDR over input level
 -----------------------

@@ -116,16 +116,17 @@ series switches with a replica brings G00 to 0.11 mV on a copy of the
 schematic, but the second stage needs a larger scale before it can take
 the fix, and the fix is not built yet.
 
-The model's SNDR meets 54 dB at every corner and misses the stretch row of
-60 dB; at typical its margin of 1.85 dB is about the scatter of one
-8192-period run ("HAZLO real-number model", Section 6). The agreement row is
-met at every corner, but it cannot tell the fitted model from the ideal one:
-at typical and slow the fitted model is nearer the transistors, at fast the
-ideal one, and the transistor densities themselves move by up to 0.65 %FS
-with the solver's tolerance ("HAZLO real-number model", Section 5). The four
-planted faults are caught: dac_source_width by dac_gain (+6.0 to +6.3 %),
-second_stage_units by sndr (21.9 to 32.9 dB), cic_comb_delay by cic_function
-(922 words unlike the reference) and input_unit_net by LVS.
+The model's SNDR meets 54 dB at every corner and misses the stretch row of 60
+dB; at typical its margin of 1.85 dB is about the scatter of one 8192-period
+run ("HAZLO real-number model", Section 6). The agreement row is met at every
+corner, but it cannot tell the fitted model from the ideal one: at typical and
+slow the fitted model is nearer the transistors, at fast the ideal one, and
+the transistor densities themselves move by up to 0.85 %FS at +40 nA between
+solver settings (schematic cells with the extracted loop filter at typical,
+"Long runs of the modulator", Section 5). The four planted faults are caught:
+dac_source_width by dac_gain (+6.0 to +6.3 %), second_stage_units by sndr
+(21.9 to 32.9 dB), cic_comb_delay by cic_function (922 words unlike the
+reference) and input_unit_net by LVS.
 
 Outside CI, on the schematic with the committed cells (`make sine`, third
 recorded attempt, reltol 1e-5), the modulator at -3 dBFS reaches 58.78,
@@ -220,10 +221,10 @@ The make targets are listed below.
 Every part of the specification is built. Two rows are not met and stand in
 `signoff/pending`, which CI prints: the offset row (after three recorded
 attempts, "Offset shares") and the project's own qfg_drift row (note
-qfg_leakage). The stretch row of 60 dB SNDR is printed and not met (the
-model reads 55.9 to 58.3 dB; "HAZLO real-number model", Section 4, names the
-G10 mirror's diode as the lever). The review of the drawn loop filter found
-E1 to E9 ("HAZLO design review", Section 4): the figures that rest on the
+qfg_leakage). The stretch row of 60 dB SNDR is printed and not met (the model
+reads 55.85 to 57.91 dB in CI; "HAZLO real-number model", Section 4, names the
+G10 mirror's diode as the lever). The review of the drawn loop filter found E1
+to E9 ("HAZLO design review", Section 4): the figures that rest on the
 floating gates' charge have not yet been shown to converge with the solver's
 tolerance, the first integrator grows by 1.9 % a period, and the overload
 detector's latch can be flipped by the solver; these are the next work.
