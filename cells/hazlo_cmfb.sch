@@ -52,8 +52,11 @@ C {lab_pin.sym} 220 430 0 1 {name=l24 lab=AVSS}
 C {lab_pin.sym} 180 400 0 0 {name=l25 lab=GC1P}
 C {lab_pin.sym} 220 400 0 1 {name=l26 lab=AVSS}
 T {discharges X1P in proportion to I1N: the cross coupling
-keeps the difference free of CMFB terms; same unit as G10} 310 390 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 340 0 0 {name=CC1PA model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+keeps the difference free of CMFB terms; same unit as G10,
+but the cross input (CC1PA, CC1NA) is 19 x 18.3: its differential gain
+then equals G10B's on X1 in the extracted loop filter, so the first
+state neither grows nor decays (note first_integrator_leak)} 310 390 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 340 0 0 {name=CC1PA model=cap_mim_m3_1 W=19 L=18.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 310 0 1 {name=l27 lab=X1N}
 C {lab_pin.sym} 40 370 0 1 {name=l28 lab=GC1P}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 460 0 0 {name=CC1PB model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
@@ -76,7 +79,7 @@ C {lab_pin.sym} 220 730 0 1 {name=l36 lab=AVSS}
 C {lab_pin.sym} 180 700 0 0 {name=l37 lab=GC1N}
 C {lab_pin.sym} 220 700 0 1 {name=l38 lab=AVSS}
 T {discharges X1N in proportion to I1P} 310 690 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 640 0 0 {name=CC1NA model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 640 0 0 {name=CC1NA model=cap_mim_m3_1 W=19 L=18.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 610 0 1 {name=l39 lab=X1P}
 C {lab_pin.sym} 40 670 0 1 {name=l40 lab=GC1N}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 760 0 0 {name=CC1NB model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
