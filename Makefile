@@ -8,7 +8,7 @@ CELLS    := hazlo_loop_filter hazlo_cmfb hazlo_comparator hazlo_dac hazlo_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist main test test-tools signoff clean sine range margin crossings sweep plots
+.PHONY: all netlist main test test-tools signoff clean sine range margin crossings sweep plots solver
 .NOTPARALLEL:
 
 all: main
@@ -52,12 +52,13 @@ doc/layout_loop_filter.png: build/layout/hazlo_loop_filter.gds layout/plot_layou
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # ------------------------------------------------------------------------------
-# Main job: the modulator at +40 nA (and -40 nA) at the typical corner
+# Main job: the modulator at +40 nA at the typical corner (density error,
+# wake-up and power) with the supply testbench beside it; -40 nA is
+# modulator_dc_minus, run by `make test`
 # ------------------------------------------------------------------------------
 
-main: netlist
-	signoff sim signoff/hazlo.toml modulator_dc --corner typical
-	signoff sim signoff/hazlo.toml supply --corner typical
+main: netlist layout
+	signoff sim signoff/hazlo.toml modulator_dc supply --corner typical -j 2
 
 # ------------------------------------------------------------------------------
 # Long runs outside CI, each corner on one thread in parallel
@@ -92,6 +93,12 @@ sweep: netlist layout
 	    cp build/long/sweep/spec/sweep/$$corner/sweep.png build/long/sweep_$$corner.png; \
 	done
 
+# modulator_dc at reltol 1e-5, 1e-6 and 1e-7 and reset_release at -40 nA,
+# typical, on the extracted loop filter; the 1e-7 runs take about 90 minutes
+solver: netlist layout
+	signoff sim tb/solver.toml dc_plus_r5 dc_minus_r5 dc_plus_r6 dc_minus_r6 dc_plus_r7 dc_minus_r7 \
+	    reset_release_minus --corner typical -j 4 --out build/long/solver
+
 # Datasheet curves from the last `signoff run` and `make sweep`
 plots:
 	tclsh tools/datasheet_plots.tcl build/signoff/hazlo build/long doc/figures
@@ -115,14 +122,13 @@ test-tools:
 	tclsh tests/model.tcl
 
 # Both configurations run at once, each on its share of the 8 cores, and
-# each prints its log when done. Memory sets the shares as much as cores:
-# a loop_filter run of the loop filter's configuration takes 4 GB and the
-# model's and agreement testbenches up to 2.8 GB each; three loop_filter
-# runs at once beside the model runs (and a `make sweep`) exhausted 23 GB
-# (note ci_memory). One job for the loop filter's configuration keeps the
-# whole under about 19 GB by estimate; the green run peaked at 13.9 GB.
+# each prints its log when done. Memory sets the shares as much as cores
+# (note ci_memory): a loop_filter or loop_filter_40 run takes about 2 GB, a
+# model run up to 2.6 GB and an agreement run, with its two modulators, up
+# to 3.5 GB. The agreement runs start two ngspice runs each beside their
+# model side, so the machine is loaded past its cores at the start.
 JOBS_hazlo             := 6
-JOBS_hazlo_loop_filter := 1
+JOBS_hazlo_loop_filter := 2
 export JOBS_hazlo JOBS_hazlo_loop_filter
 
 signoff: netlist layout

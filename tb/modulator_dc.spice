@@ -1,10 +1,11 @@
-HAZLO modulator DC density and wake-up
+HAZLO modulator DC density and wake-up at +40 nA
 * ------------------------------------------------------------------------------
-* modulator_dc.spice   Modulator at +40 nA and -40 nA from EN
+* modulator_dc.spice   Modulator at +40 nA from EN
 * ------------------------------------------------------------------------------
-* Two modulators run side by side, one per input sign, sharing the clock and
-* control sources but nothing else. The sensor current flows from t = 0, and
-* EN, RST and IREF rise together at 1 us.
+* One modulator; tb/modulator_dc_minus.spice is the same bench at -40 nA.
+* They are two testbenches, not two modulators in one deck, so that each
+* run holds one modulator and the two signs run side by side. The sensor
+* current flows from t = 0, and EN, RST and IREF rise together at 1 us.
 
 .include spice/hazlo_modulator.spice
 
@@ -12,7 +13,6 @@ HAZLO modulator DC density and wake-up
 * Supplies and controls
 * ------------------------------------------------------------------------------
 vavdd_pos avdd_pos 0 {vdd}
-vavdd_neg avdd_neg 0 {vdd}
 vdvdd     dvdd     0 {vdd}
 
 vclk clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
@@ -42,28 +42,6 @@ xload_pos 0 dout_pos 0 0 dvdd dvdd qload_pos sky130_fd_sc_hd__dfxtp_1
 cdout_pos dout_pos 0 20f
 
 * ------------------------------------------------------------------------------
-* Modulator at -40 nA
-* ------------------------------------------------------------------------------
-rclk_neg clk_src clk_neg 1k
-ren_neg  en_src  en_neg  1k
-rrst_neg rst_src rst_neg 1k
-
-isp_neg inp_neg 0 20n
-isn_neg 0 inn_neg 20n
-rsp_neg inp_neg 0 1g
-rsn_neg inn_neg 0 1g
-csp_neg inp_neg 0 0.25p
-csn_neg inn_neg 0 0.25p
-
-iref_neg 0 iref_neg pwl(0 0 1u 0 1.005u 100n)
-rref_neg iref_neg 0 1g
-cref_neg iref_neg 0 1p
-
-xneg avdd_neg 0 inp_neg inn_neg iref_neg clk_neg en_neg rst_neg dout_neg ovl_neg hazlo_modulator
-xload_neg 0 dout_neg 0 0 dvdd dvdd qload_neg sky130_fd_sc_hd__dfxtp_1
-cdout_neg dout_neg 0 20f
-
-* ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 * At the default reltol the solver now and then resolves the comparator's
@@ -73,7 +51,7 @@ cdout_neg dout_neg 0 20f
 .control
 set num_threads=1
 set numdgt=12
-save v(clk_pos) v(dout_pos) v(dout_neg) v(xpos.q) v(xneg.q) i(vavdd_pos) v(avdd_pos)
+save v(clk_pos) v(dout_pos) v(xpos.q) i(vavdd_pos) v(avdd_pos)
 tran 100n 3.665m
 meas tran supply_pos avg i(vavdd_pos) from=2.665m to=3.665m
 meas tran vdd_pos avg v(avdd_pos) from=2.665m to=3.665m
@@ -81,7 +59,7 @@ let run_power_uw = 1e6 * vdd_pos * (100n - supply_pos)
 echo "run_power_uw = $&run_power_uw"
 set wr_singlescale
 set wr_vecnames
-wrdata stream.txt v(clk_pos) v(dout_pos) v(dout_neg) v(xpos.q) v(xneg.q)
+wrdata stream.txt v(clk_pos) v(dout_pos) v(xpos.q)
 .endc
 
 .end

@@ -47,18 +47,31 @@ proc agreement::main {} {
     set netlist [blocks::environment SIGNOFF_NETLIST]
     set vdd     [blocks::environment SIGNOFF_VDD]
 
-    # the transistors: modulator_dc as it stands, beside the block
-    # testbenches and the model runs
-    set run [file join $folder transistors]
-    set deck [file join $model::root tb modulator_dc.spice]
-    set pid [blocks::start $run $deck $header $netlist]
+    # the transistors: modulator_dc and modulator_dc_minus as they stand,
+    # side by side and beside the block testbenches and the model runs
+    set runs {}
+    foreach sign {pos neg} name {modulator_dc modulator_dc_minus} {
+        set run [file join $folder transistors_$sign]
+        set deck [file join $model::root tb $name.spice]
+        lappend runs $sign $run $deck [blocks::start $run $deck $header $netlist]
+    }
     if {[catch {model_side $folder} models options]} {
-        blocks::stop $pid
+        foreach {sign run deck pid} $runs {
+            blocks::stop $pid
+        }
         return -options $options $models
     }
-    blocks::finish $run $deck
+    foreach {sign run deck pid} $runs {
+        if {[catch {blocks::finish $run $deck} message options]} {
+            foreach {other - - id} $runs {
+                blocks::stop $id
+            }
+            return -options $options $message
+        }
+    }
     foreach level $levels sign {pos neg} {
-        set ys [stream [file join $run stream.txt] v(clk_pos) v(dout_$sign) $vdd v(x$sign.q)]
+        set run [file join $folder transistors_$sign]
+        set ys [stream [file join $run stream.txt] v(clk_$sign) v(dout_$sign) $vdd v(x$sign.q)]
         set seen [bitstream::density $ys]
         set tag [expr {$level > 0 ? "plus" : "minus"}]
         set fitted [dict get $models $level fitted]

@@ -73,9 +73,9 @@ proc datasheet_plots::dc_error {run png} {
     set points [file join $scratch transistors.dat]
     set channel [open $points w]
     foreach corner $corners {
-        set wave [read_wave [run_file $run modulator_dc $corner stream.txt]]
-        foreach sign {pos neg} level {40 -40} {
-            set samples [sample $wave v(clk_pos) v(dout_$sign) [vdd_of $corner] 1e-6 $::bitstream::periods]
+        foreach bench {modulator_dc modulator_dc_minus} sign {pos neg} level {40 -40} {
+            set wave [read_wave [run_file $run $bench $corner stream.txt]]
+            set samples [sample $wave v(clk_$sign) v(dout_$sign) [vdd_of $corner] 1e-6 $::bitstream::periods]
             set density [density [lmap sample $samples {lindex $sample 1}]]
             puts $channel [format "%d,%.4f" $level [expr {100.0 * ($density - $level / 100.0)}]]
         }

@@ -32,22 +32,20 @@ namespace eval model {
 # Block testbenches
 # ------------------------------------------------------------------------------
 
-# The loop_filter testbench at 0 nA only: the pulsed copies at +40 nA and
-# the doubled pulse do not bear on the constants, and leaving them out
-# halves the run.
-proc model::loop_filter {folder header netlist} {
+# The loop_filter testbench (0 nA) without its doubled pulse, which does
+# not bear on the constants: started in the background, then read
+proc model::loop_filter_start {folder header netlist} {
     variable root
     set edits {
-        {^x(w0|r40|a40|b40|c40|d40|e40|f40) [^\n]*\n\+[^\n]*\n} {}
+        {^xw0 [^\n]*\n\+[^\n]*\n} {}
         {^set zero = \( a0 b0 c0 d0 w0 \)$} {set zero = ( a0 b0 c0 d0 )}
-        {^set forty = [^\n]*\n} {}
-        {^foreach copy r0 r40 \$zero \$forty$} {foreach copy r0 $zero}
-        {^let v[12]_r40 [^\n]*\n} {}
-        {^set columns = \( v\(clk\) [^\n]*\)$} {set columns = ( v(clk) v(dout_r0) v1_r0 v2_r0 )}
-        {^foreach copy \$forty\n[^\n]*\n[^\n]*\n[^\n]*\n[^\n]*\n} {}
-        {^tran 100n 560u$} {tran 100n 510u}
     }
-    blocks::simulate $folder [file join $root tb loop_filter.spice] $header $netlist $edits
+    return [blocks::start $folder [file join $root tb loop_filter.spice] $header $netlist $edits]
+}
+
+proc model::loop_filter_finish {folder} {
+    variable root
+    blocks::finish $folder [file join $root tb loop_filter.spice]
     set arguments [list [file join $folder response.txt] -height 0.2 -reference {0 r0}]
     foreach copy {a0 b0 c0 d0} start {355e-6 365e-6 375e-6 385e-6} {
         lappend arguments -pulse [list 0 $copy $start]
@@ -55,13 +53,23 @@ proc model::loop_filter {folder header netlist} {
     return [blocks::tool loop_response.tcl $arguments]
 }
 
-# Every block testbench that the model takes a constant from, at one corner,
-# one after another. The loop_filter and lag testbenches hold five to ten
-# copies of the extracted loop filter and take 1.5 and 2.1 GB each, so they
-# do not run side by side.
+# Every block testbench that the model takes a constant from, at one corner.
+# The loop_filter testbench (five copies of the extracted loop filter, 1.5
+# GB) runs beside the small ones and the transfer testbench (1.1 GB); the
+# lag testbench (ten copies, 2.1 GB) runs after it, so that a model bench
+# holds at most about 2.6 GB.
 proc model::measure {folder header netlist} {
-    set figures [measure_rest $folder $header $netlist]
-    dict set figures loop [loop_filter [file join $folder loop_filter] $header $netlist]
+    set loop [file join $folder loop_filter]
+    set pid [loop_filter_start $loop $header $netlist]
+    if {[catch {measure_rest $folder $header $netlist} figures options]} {
+        blocks::stop $pid
+        return -options $options $figures
+    }
+    dict set figures loop [loop_filter_finish $loop]
+    dict set figures lag [blocks::simulate [file join $folder lag] \
+        [file join $model::root tb lag.spice] $header $netlist {} \
+        {tau_10na_us tau_25na_us tau_60na_us tau_125na_us tau_210na_us
+         i_10na i_25na i_60na i_125na i_210na}]
     return $figures
 }
 
@@ -69,8 +77,6 @@ proc model::measure_rest {folder header netlist} {
     variable root
     set figures [dict create]
     foreach {name expected} {
-        lag        {tau_10na_us tau_25na_us tau_60na_us tau_125na_us tau_210na_us
-                    i_10na i_25na i_60na i_125na i_210na}
         dac        {idac_na ib0p_na ib0n_na it10p_na it20p_na it21p_na ic1_na ic2_na}
         offset     {offset_na dac_zero_na dac_one_na}
         comparator {td_ns}
