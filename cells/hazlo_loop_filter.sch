@@ -253,7 +253,7 @@ and its local loop stays slow against the G10 mirror} 890 1390 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1600 0 0 {name=C2P model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 1570 0 1 {name=l129 lab=X2P}
 C {lab_pin.sym} 800 1630 0 1 {name=l130 lab=AVSS}
-T {state 2, 8 pF: with 45 nA of G20 and G21 its time constant is about 2 T,
+T {state 2, 8 pF: 35 nA of G20 and G21 slew it by 0.1 V in about 2.3 T,
 so X2 stays within 0.1 V of VS at 90 % of full scale} 890 1590 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=MH1NP L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -512,7 +512,7 @@ and its local loop stays slow against the G10 mirror} 2490 1390 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1600 0 0 {name=C2N model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 1570 0 1 {name=l257 lab=X2N}
 C {lab_pin.sym} 2400 1630 0 1 {name=l258 lab=AVSS}
-T {state 2, 8 pF: with 45 nA of G20 and G21 its time constant is about 2 T,
+T {state 2, 8 pF: 35 nA of G20 and G21 slew it by 0.1 V in about 2.3 T,
 so X2 stays within 0.1 V of VS at 90 % of full scale} 2490 1590 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1800 0 0 {name=MH1NN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

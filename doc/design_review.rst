@@ -263,8 +263,8 @@ outside CI used the schematic of every cell.
 ---------------------------------
 
 A review of the drawn loop filter and the modulator around it found the
-faults E1 to E9 below. Their fixes are not built yet, and the table says
-what covers each today.
+faults E1 to E9 below. The table says what covers each today and which run
+shows it; signoff/pending lists the parts not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -277,44 +277,63 @@ what covers each today.
      - Figures that rest on the floating gates' charge rest on the solver:
        modulator_dc at typical moves by 0.65 %FS between reltol 1e-4 and
        1e-6.
-     - First runs of modulator_dc over six solver settings ("Long runs
-       of the modulator", Section 5): +40 nA reads -0.33 to +0.52 %FS and
-       no two settings agree within 0.1 %FS, so none is converged yet. The
-       agreement figures state the solver's share ("HAZLO real-number
-       model", Section 5).
+     - Converged: gear at reltol 1e-6 and 1e-7 give modulator_dc densities
+       within 0.036 %FS and the same wake-up at typical ("Long runs of the
+       modulator", Section 6, runs of tb/solver.toml and the agreement
+       testbench). CI runs at 1e-4, 0.81 %FS from the converged density at
+       +40 nA, and the docs state that share. The row holding the
+       difference in CI and the other modulator testbenches at 1e-6 are
+       not built (pending).
    * - E2
      - The qfg_drift testbench drives its replica switches through a
        low-pass, so it linearises a leak that the bit pattern rectifies.
-     - Nothing yet; the qfg_drift row is pending.
+     - Nothing yet; the qfg_drift row and the testbench's repair are
+       pending.
    * - E3
      - The first integrator grows by 1.9 % a period, a right-half-plane
        pole near 300 Hz, whose cause is not found.
-     - The loop_filter testbench prints the leak at every corner and the
-       model carries it (LEAK); no row bounds it yet.
+     - Cause found and removed (note first_integrator_leak): the
+       cross-coupled state-1 CMFB's differential gain exceeded G10B's;
+       its cross inputs are now 19 x 18.3 um. The rows
+       first_integrator_leak and first_integrator_leak_40 of
+       signoff/hazlo_loop_filter.toml hold abs(leak) <= 0.005 at every
+       corner in CI. The 16-seed print is pending.
    * - E4
      - Wake-up away from +40 nA.
      - Found sound by the review's runs; no change.
    * - E5
      - The offset row is missed, and a 16-seed figure reads over 8 nA in
        about half of the draws.
-     - offset row, pending ("Offset shares").
+     - offset row, pending ("Offset shares"); the fourth attempt is not
+       made.
    * - E6
      - The main job and CI take over 40 and 50 minutes.
-     - The CI wall time is recorded in the README.
+     - modulator_dc is one testbench a sign, reset_release runs its two
+       modulators as two runs, the loop_filter testbench is one an
+       operating point, and the model's largest block testbench runs
+       beside its small ones (note ci_time); `make` runs one modulator
+       beside the supply testbench. The CI wall time is recorded in the
+       README.
    * - E7
      - The overload detector's count rests on a 6.7 fF capacitor with no
        mismatch run.
-     - Nothing yet.
+     - Nothing yet (pending).
    * - E8
      - Stale comments, reset_release at +40 nA only, the comparator's SR
        latch undefined with EN low, gate capacitance to the clocks not
        broken out.
-     - Nothing yet.
+     - The three comments say what the circuit does; reset_release at
+       -40 nA runs outside CI (tb/solver.toml, pending for CI); the
+       coupling of each QFG gate to CLR, TIE and TIEB is broken out ("QFG
+       input coupling of the drawn loop filter", Section 6); the review's
+       sine runs on the extracted loop filter are in "Long runs of the
+       modulator", Section 4. The comparator's latch with EN low is
+       pending.
    * - E9
      - The overload detector's latch is flipped by the solver in ordinary
        operation at slow, -6 dBFS.
-     - Nothing yet; the model's overload logic and `make sweep` count
-       clears on the model only.
+     - Nothing yet (pending); the model's overload logic and `make sweep`
+       count clears on the model only.
 
 5 Changes against the plan
 --------------------------

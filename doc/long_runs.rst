@@ -307,6 +307,14 @@ transforms with tools/spectrum.tcl's figures, tone in bin 5, band to bin
 32). The transient has no device noise, so the SNDR with noise is for the
 model's .noise figures to give.
 
+The plan's review ran the same sine on the extracted loop filter (the
+review's runs, not made here; 4096-point Hann over the band, no device
+noise): -3 dBFS at 122 Hz at fast read 59.2 dB (HD2 -68.4 dBc, HD3 -60.2
+dBc, longest run of equal bits 8), beside the schematic's 58.8 dB above,
+and -1 dBFS at fast 54.4 dB (HD3 -55.5 dBc, longest run 20, no overload
+clear). Its -6 dBFS run at 220 Hz at slow is the overload detector's fault
+E9 of the review ("HAZLO design review", Section 4).
+
 5 Solver settings and the floating gates' charge, first runs
 ------------------------------------------------------------
 
@@ -378,3 +386,77 @@ density errors within -0.017 to +0.024 %FS. The solver's share of a modulator_dc
 therefore up to about 0.85 %FS, and any density figure quoted to better
 than that, the agreement row's among them, rests on the solver until a
 converged setting is found.
+
+6 Solver settings and the floating gates' charge, converged runs
+----------------------------------------------------------------
+
+modulator_dc is now one testbench a sign, each run holding one modulator
+(tb/modulator_dc.spice at +40 nA and tb/modulator_dc_minus.spice at -40
+nA). tools/solver.tcl runs either deck with only the reltol of its .option
+line changed and measures it as CI does; the benches of tb/solver.toml
+(`make solver`) call it. The runs below are at typical on the extracted
+loop filter, on the cells before the CMFB change of note
+first_integrator_leak (commit 1061675's cells): the gear 1e-6 and 1e-7 runs
+through a configuration outside the repository with the same decks and
+post-processing (four at once, beside up to ten other runs on the 8
+cores), the 1e-5 runs through tb/solver.toml, and the 1e-4 runs are the
+agreement testbench's transistor side (`signoff sim signoff/hazlo.toml
+agreement --corner typical`), which runs the same two decks. The wall times were taken under different loads:
+10 to 16 runs on the 8 cores for 1e-4, 1e-6 and 1e-7, about 7 for 1e-5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - +40 nA
+     - -40 nA
+     - Wake-up
+     - Spread
+     - Wall time
+   * - gear, reltol 1e-4 (CI's setting)
+     - -0.50 %FS
+     - +0.30 %FS
+     - not measured
+     -
+     - 16 min
+   * - gear, reltol 1e-5
+     - +0.43 %FS
+     - -0.49 %FS
+     - 0.669 ms
+     - 0.033
+     - 17 min
+   * - gear, reltol 1e-6
+     - +0.31 %FS
+     - -0.32 %FS
+     - 0.669 ms
+     - 0.034
+     - 45 min
+   * - gear, reltol 1e-7
+     - +0.29 %FS
+     - -0.29 %FS
+     - 0.669 ms
+     - 0.035
+     - 69 min
+
+Reltol 1e-6 and 1e-7 agree within 0.024 %FS at +40 nA and 0.036 %FS at
+-40 nA, with the same wake-up, so gear at reltol 1e-6 is the converged
+setting, checked by the run ten times tighter. 1e-5 and 1e-6 still differ
+by 0.12 and 0.17 %FS. The two-modulator deck of Section 5 read +0.32 and
+-0.33 %FS at 1e-6 (the review's run), within 0.01 %FS of the one-modulator
+decks, so at 1e-6 the time grid that the other modulator imposes no
+longer moves the figure; at 1e-4 it still does (-0.33 against -0.50 %FS
+at +40 nA). The converged figures give the transistors a gain error of
++0.3 %FS at 40 % of full scale and no offset.
+
+At 1e-6 a run takes about three times as long as at 1e-4, which CI cannot
+carry for its modulator testbenches (note ci_time). CI therefore runs at
+reltol 1e-4, whose densities at typical differ from the converged ones by
+-0.81 %FS at +40 nA and +0.62 %FS at -40 nA: that is the solver's share of
+every density that CI prints, including the agreement row's transistor
+side. Against the converged densities the model's fitted densities of the
+same agreement run (0.39777 and -0.39741) give -0.53 %FS at +40 nA and
++0.58 %FS at -40 nA, against CI's +0.28 and -0.04 %FS. The row of the
+project's own that would hold CI's difference from the converged figure
+at one corner is not built (signoff/pending), nor have reset_release,
+supply and stress been run at 1e-6.
+

@@ -349,9 +349,11 @@ Both stay as drawn.
 5 Limits
 --------
 
-No testbench has been run on the trimmed layout. The loop_filter and
-modulator benches, which would show the effect on the integrator gains, are
-still to be run. The figures hold at tt and 27 C only.
+When this section was first written no testbench had been run on the
+trimmed layout; every bench of signoff/hazlo.toml and
+signoff/hazlo_loop_filter.toml now simulates its extraction, and the
+datasheet gives their figures. The coupling figures hold at tt and 27 C
+only.
 
 The trim compensates the drawn wiring, so a run on the schematic alone
 (`--schematic`) now gives the second stage a w about 4 % above the first
@@ -361,3 +363,46 @@ simulates the extraction, where the stages agree.
 The CMFB devices are schematic only. By the same model at their reference
 currents of 50 and 140 nA their w is 0.338 and 0.327, and their own wiring
 will lower it once they are drawn.
+
+6 Coupling to the control nets
+------------------------------
+
+A clocked net that couples unequally into the P and N gate of a pair steps
+their difference at every edge. The same extraction, printed with
+
+::
+
+   tclsh tools/qfg_parasitics.tcl build/extracted/hazlo_loop_filter.spice \
+       -cell hazlo_loop_filter -nets 'clr tie tieb'
+
+gives each gate's wiring capacitance to CLR, TIE and TIEB (the layout of
+this revision, read for this section):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gates
+     - To CLR, P and N (fF)
+     - To TIE (fF)
+     - To TIEB (fF)
+     - P - N (fF)
+   * - G00, G10B, G10O
+     - 0.0314 each
+     - 0
+     - 0
+     - 0
+   * - G20B, G20O, G21B, G21O
+     - 0.0227 each
+     - 0
+     - 0
+     - 0
+
+The only wire coupling is the CLR tab of each gate's own reset switch, equal
+on P and N to the fourth decimal. The reset switch's own gate-to-drain
+overlap is device capacitance, which the extraction leaves to the
+transistor model and the testbenches simulate; it was not computed for this
+table, and it is alike on both halves because the switches are drawn alike. TIE and
+TIEB switch the input nodes' ties and reach no QFG gate in the drawn cell.
+CLK does not enter the drawn loop filter: it is wired in the comparator and
+overload blocks, which are schematic, so its coupling to the gates is not
+in this extraction and is not estimated here.

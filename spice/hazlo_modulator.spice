@@ -2,7 +2,8 @@
 * hazlo_modulator.spice   HAZLO modulator top level
 * ------------------------------------------------------------------------------
 * The leaf cells come from cells/ through their xschem netlists, and the
-* overload detector from rtl/ through Yosys, so this file only wires them.
+* overload detector is the hand-written spice/hazlo_overload.spice, so this
+* file only wires them.
 * IB0P and IB0N of the bias block feed the input nodes directly. CLR, from
 * the comparator block, is RST or not EN: the QFG reset switches stay closed
 * through power-down. RSTI is RST or a clear of the overload detector, and it

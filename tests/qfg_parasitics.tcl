@@ -125,6 +125,23 @@ case device_for_one_gate {
     }
 }
 
+# Wiring from each gate to named nets, P against N: g1p has 0.25 fF to X1P
+# and 5 fF to AVSS, g1n none to X1P and 4 fF to AVSS
+case named_nets {
+    expect_pass [run [file join $cases qfg_small.spice] -gates g1 -nets {X1P avss}] {
+        g1p_c_in_ff 207.6 g1p_extra_ff 6.75 g1p_on_inputs_ff 6.5
+        g1n_c_in_ff 209.5 g1n_extra_ff 4.5  g1n_on_inputs_ff 4.0
+        g1_extra_pn_ff 2.25
+        g1p_to_x1p_ff 0.25 g1n_to_x1p_ff 0.0 g1_to_x1p_pn_ff 0.25
+        g1p_to_avss_ff 5.0 g1n_to_avss_ff 4.0 g1_to_avss_pn_ff 1.0
+    }
+}
+
+# A net that the subcircuit does not have is an error, not a zero
+case unknown_net {
+    expect_fail [run [file join $cases qfg_small.spice] -gates g1 -nets {clk}] "the subcircuit has no net clk"
+}
+
 case device_odd_list {
     expect_fail [run [file join $cases qfg_small.spice] -gates g1 -device {g1}] "-device needs pairs"
 }

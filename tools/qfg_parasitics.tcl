@@ -52,6 +52,7 @@ proc qfg_parasitics::read_netlist {path cell} {
     set found 0
     set units {}
     set wires {}
+    set nets [dict create]
     foreach card $cards {
         lassign $card number line
         set words [regexp -all -inline {\S+} $line]
@@ -59,6 +60,11 @@ proc qfg_parasitics::read_netlist {path cell} {
         if {$first eq ".subckt"} {
             set inside [expr {$cell eq {} || [string equal -nocase [lindex $words 1] $cell]}]
             incr found $inside
+            if {$inside} {
+                foreach port [lrange $words 2 end] {
+                    dict set nets [net $port] 1
+                }
+            }
             continue
         }
         if {$first eq ".ends"} {
@@ -75,6 +81,8 @@ proc qfg_parasitics::read_netlist {path cell} {
                 }
                 lappend wires [list [net [lindex $words 1]] [net [lindex $words 2]] \
                     [expr {1e15 * [value [lindex $words 3]]}]]
+                dict set nets [net [lindex $words 1]] 1
+                dict set nets [net [lindex $words 2]] 1
             } elseif {[string match x* $first] && [regexp -nocase {cap_mim_m3_1} $line]} {
                 set size [dict create]
                 foreach word [lrange $words 3 end] {
@@ -101,7 +109,19 @@ proc qfg_parasitics::read_netlist {path cell} {
     if {$found == 0} {
         error "no subcircuit [expr {$cell eq {} ? {} : "$cell "}]in $path"
     }
-    return [list $units $wires]
+    return [list $units $wires [dict keys $nets]]
+}
+
+# Wiring capacitance between one gate net and another net, in fF
+proc qfg_parasitics::coupling_to {gate other wires} {
+    set sum 0.0
+    foreach wire $wires {
+        lassign $wire a b farads
+        if {($a eq $gate && $b eq $other) || ($b eq $gate && $a eq $other)} {
+            set sum [expr {$sum + $farads}]
+        }
+    }
+    return $sum
 }
 
 # {c_in extra on_inputs inputs} of one gate net, in fF: the mean of its two
@@ -159,9 +179,10 @@ proc qfg_parasitics::role {net half} {
 proc qfg_parasitics::main {arguments} {
     variable gates
     if {[llength $arguments] == 0 || [llength $arguments] % 2 == 0} {
-        error "usage: qfg_parasitics.tcl NETLIST ?-cell NAME? ?-gates {g00 g10b ...}? ?-device {g00 FF ...}?"
+        error "usage: qfg_parasitics.tcl NETLIST ?-cell NAME? ?-gates {g00 g10b ...}? ?-device {g00 FF ...}?\
+            ?-nets {clr tie tieb}?"
     }
-    set options [dict create -cell {} -gates $gates -device {}]
+    set options [dict create -cell {} -gates $gates -device {} -nets {}]
     foreach {key text} [lrange $arguments 1 end] {
         if {![dict exists $options $key]} {
             error "unknown option $key"
@@ -181,7 +202,15 @@ proc qfg_parasitics::main {arguments} {
         }
         dict set device [string tolower $stem] $farads
     }
-    lassign [read_netlist [lindex $arguments 0] [dict get $options -cell]] units wires
+    lassign [read_netlist [lindex $arguments 0] [dict get $options -cell]] units wires nets
+
+    # nets whose coupling to each gate is broken out, P against N
+    set others [lmap name [dict get $options -nets] {string tolower $name}]
+    foreach other $others {
+        if {$other ni $nets} {
+            error "-nets: the subcircuit has no net $other"
+        }
+    }
 
     foreach stem [dict get $options -gates] {
         set stem [string tolower $stem]
@@ -208,6 +237,13 @@ proc qfg_parasitics::main {arguments} {
             }
         }
         puts [format "%s_extra_pn_ff = %.4f" $stem [expr {$p - $n}]]
+        foreach other $others {
+            set to_p [coupling_to ${stem}p $other $wires]
+            set to_n [coupling_to ${stem}n $other $wires]
+            puts [format "%sp_to_%s_ff = %.4f" $stem $other $to_p]
+            puts [format "%sn_to_%s_ff = %.4f" $stem $other $to_n]
+            puts [format "%s_to_%s_pn_ff = %.4f" $stem $other [expr {$to_p - $to_n}]]
+        }
         if {[dict exists $coupling p] && [dict exists $coupling n]} {
             foreach role [lsort [dict keys [dict get $coupling p]]] {
                 if {[dict exists $coupling n $role]} {
