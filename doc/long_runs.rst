@@ -455,7 +455,11 @@ reltol 1e-4, whose densities at typical differ from the converged ones by
 every density that CI prints, including the agreement row's transistor
 side. Against the converged densities the model's fitted densities of the
 same agreement run (0.39777 and -0.39741) give -0.53 %FS at +40 nA and
-+0.58 %FS at -40 nA, against CI's +0.28 and -0.04 %FS. The row of the
++0.58 %FS at -40 nA, against CI's +0.28 and -0.04 %FS. On the committed cells, with the CMFB change, `signoff sim tb/solver.toml
+dc_plus_r6 dc_minus_r6 --corner typical` read +0.31 %FS at +40 nA and
+-0.33 %FS at -40 nA at reltol 1e-6, a wake-up of 0.679 ms and a spread of
+0.034 (two runs at once, beside the first 9 minutes of a CI run); the
+1e-7 runs were not repeated on these cells. The row of the
 project's own that would hold CI's difference from the converged figure
 at one corner is not built (signoff/pending), nor have reset_release,
 supply and stress been run at 1e-6.

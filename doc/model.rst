@@ -277,9 +277,9 @@ first stage) is the lever for the stretch row of 60 dB.
 5 Agreement with the transistors
 --------------------------------
 
-tools/agreement.tcl, the agreement testbench, runs modulator_dc on the
-transistors (extracted loop filter) at the corner, and beside it the
-model's block testbenches and the model at +40 nA and -40 nA for the same
+tools/agreement.tcl, the agreement testbench, runs modulator_dc and
+modulator_dc_minus on the transistors (extracted loop filter) at the
+corner, side by side, and beside them the model's block testbenches and the model at +40 nA and -40 nA for the same
 366 periods, with the same density measurement (DOUT at the falling CLK
 edges, triangular weights over the last 256 periods). The model runs
 without its noise, as the transistor transient has none. It prints the

@@ -42,8 +42,10 @@ cdout dout 0 20f
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* See modulator_dc.spice for the reltol.
-.option method=gear klu reltol=1e-4
+* Ten times tighter than modulator_dc: at reltol 1e-4 the solver resolved
+* one decision at the slow corner against 10.3 mV at the comparator's input
+* (note comparator_numerics).
+.option method=gear klu reltol=1e-5
 .control
 set num_threads=1
 set numdgt=15

@@ -69,3 +69,15 @@ Most of the first cut's gain error of 2.2 % was this integration error (note
 loop_gain_error). A run of a single modulator at reltol 1e-5 still moved the
 density by about 0.3 %FS against 1e-4, so the figures at 1e-4 carry that much
 numerical uncertainty.
+
+Again at reltol 1e-4
+--------------------
+
+In the CI run of commit b2a2139 (the CMFB change of note
+first_integrator_leak, CI at reltol 1e-4), the stress testbench at the slow
+corner counted one wrong decision: at the rising edge at 1.755 ms, X2P -
+X2N stood at +10.3 mV and stayed between +10.2 and +11.4 mV for the next
+half period, and DOUT stayed low. No input moved the comparator that way;
+the comparator testbench decides 10 uV to 100 mV correctly at every
+corner, at its 2 ns step. The stress testbench now runs at reltol 1e-5, as
+the long runs do; its figures at that setting are in the README.

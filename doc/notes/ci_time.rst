@@ -1,0 +1,59 @@
+.. ----------------------------------------------------------------------------
+.. ci_time.rst   CI past its time limit
+.. ----------------------------------------------------------------------------
+
+CI past its time limit
+======================
+
+Failure
+-------
+
+The CI run of commit a4a31b2 took 7287 s (121 minutes) on a clean clone, and
+a CI with a limit of 7200 s did not finish. Its longest run was the
+agreement testbench at typical (44 minutes), the loop filter's
+configuration ran its three loop_filter runs one after another for 83
+minutes, and the planted faults took the last 37 minutes.
+
+Cause
+-----
+
+Runs that hold two or more modulators cost far more than one modulator
+each, because every modulator's clock and DAC edges force short time
+steps on all of them. In the run of the timing survey below (typical,
+extracted loop filter, 8 to 16 runs on the 8 cores), tb/modulator_dc.spice
+with its two modulators had used 35 minutes of one core and was not done
+when it was stopped, where one modulator of the same 366 periods took
+about 14 minutes of one core; reset_release held two modulators as well.
+The loop_filter testbench held 13 copies of a slice (4 GB), so the loop
+filter's configuration ran one job at a time for memory. The model's
+block testbenches ran one after another (15 minutes at typical), in the
+model, the agreement testbench and, at every corner, the planted fault
+second_stage_units, which ran last.
+
+Fix
+---
+
+- modulator_dc is one testbench a sign (tb/modulator_dc.spice at +40 nA,
+  with the wake-up, and tb/modulator_dc_minus.spice at -40 nA); the
+  specification's dc_density rows read the first and the project's row
+  dc_density_minus holds the second to the same limits at every corner.
+  The agreement testbench runs the two decks side by side beside its model
+  side.
+- reset_release runs its two modulators (DOUT low and forced high during
+  RST) as two runs side by side (tools/reset_release.tcl); both runs hold
+  the forcing switch, open in one of them.
+- The loop_filter testbench is one testbench an operating point
+  (loop_filter at 0 nA, six slices, and loop_filter_40 at +40 nA, seven),
+  about 2 GB each, and the loop filter's configuration runs two jobs.
+- The model's loop_filter testbench runs beside its small block
+  testbenches and the transfer testbench, and the lag testbench after it,
+  so a model run holds at most about 2.6 GB.
+- The planted fault second_stage_units is judged on sndr_typical, the
+  specification's sndr row at the typical corner, so it reruns the model
+  at one corner; the sndr row itself still runs at every corner.
+- The longest benches are listed first in signoff/hazlo.toml.
+
+The timing survey that set these: `signoff sim` of the modulator
+testbenches and the model at typical (build/time, outside the
+repository), then of the split testbenches. The wall time of the next CI
+run is in the README.

@@ -186,13 +186,14 @@ The make targets are listed below.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the five cells with xschem and runs the main job: the modulator at +40 nA (and -40 nA) and the supply testbench at the typical corner, printing density error, wake-up and power |
+| `make` | netlists the five cells with xschem, draws the loop filter and runs the main job: the modulator at +40 nA beside the supply testbench at the typical corner, printing density error, wake-up and power |
 | `make test` | runs the tests of the measurement code, then `signoff run` on both configurations in `signoff/` at once, then prints `signoff/pending` |
 | `make layout` | draws the loop filter with Magic |
 | `make sine` | the -3 dBFS sine at every corner, outside CI (hours on one thread each) |
 | `make range` | +90 nA, -90 nA and the +150 nA burst at typical and slow, outside CI |
 | `make margin` | +39 nA and +41 nA at every corner and 1100 periods at +40 nA, outside CI |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, outside CI |
+| `make solver` | modulator_dc at reltol 1e-5, 1e-6 and 1e-7 and reset_release at -40 nA, typical, outside CI (build/long/solver) |
 | `make sweep` | the model's SNDR from -60 to 0 dBFS at every corner, outside CI (build/long/sweep_CORNER.csv and .png) |
 | `make cic` | the CIC's self-checking testbench against its Python reference, and its reset test |
 | `make flow` | the CIC through the kit's OpenROAD flow (sky130hd), timed at the slow and fast corners |
