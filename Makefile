@@ -125,8 +125,9 @@ test-tools:
 # each prints its log when done. Memory sets the shares as much as cores
 # (note ci_memory): a loop_filter or loop_filter_40 run takes about 2 GB, a
 # model run up to 2.6 GB and an agreement run, with its two modulators, up
-# to 3.5 GB. The agreement runs start two ngspice runs each beside their
-# model side, so the machine is loaded past its cores at the start.
+# to 3.5 GB. The agreement and reset_release runs start two ngspice runs
+# each, so the machine is loaded past its cores at times. The CI run of
+# commit b2a2139 peaked at 16.6 GB with these shares.
 JOBS_hazlo             := 6
 JOBS_hazlo_loop_filter := 2
 export JOBS_hazlo JOBS_hazlo_loop_filter

@@ -181,8 +181,8 @@ with the least, typical and largest figure over the three corners. A row with
 one figure is judged at one corner or over the mismatch seeds, as its
 description says. "Extracted" means the loop filter as drawn and extracted
 (capacitance only) with the other blocks as schematics with estimated wire
-loads. Figures marked CI come from the CI run of commit a4a31b2 on a clean
-clone (`make test`, 121 minutes); the model figures come from the model's
+loads. Figures marked CI come from the CI run of commit 11e097b on a clean
+clone (`make test`, 89 minutes); the model figures come from the model's
 command testbench in the same run, whose constants come from block
 testbenches on the extracted loop filter at the same corner.
 
@@ -198,19 +198,19 @@ testbenches on the extracted loop filter at the same corner.
      - Source
    * - SNDR, 122.07 Hz at -3 dBFS, 8192-point Hann FFT
      - ≥ 54 dB
-     - 55.85 dB
-     - 55.85 dB
-     - 57.91 dB
+     - 57.77 dB
+     - 58.46 dB
+     - 59.56 dB
      - model, CI
    * - DC density error at +40 nA and -40 nA
      - ±3 %FS
-     - -0.33 %FS
-     - -0.33, +0.30 %FS
-     - +0.30 %FS
+     - -0.42 %FS
+     - -0.42, +0.24 %FS
+     - +0.24 %FS
      - extracted, CI
    * - Wake-up at +40 nA, EN to within 5 %FS
      - ≤ 1.0 ms
-     - 0.669 ms
+     - 0.679 ms
      - 0.679 ms
      - 0.679 ms
      - extracted, CI
@@ -223,7 +223,7 @@ testbenches on the extracted loop filter at the same corner.
    * - Analog power at 1.8 V and 27 C
      - ≤ 12 uW
      -
-     - 2.60 uW
+     - 2.61 uW
      -
      - extracted, CI
    * - Power-down current at 70 C, fast
@@ -234,9 +234,9 @@ testbenches on the extracted loop filter at the same corner.
      - extracted, CI
    * - Model minus transistors, DC density at ±40 nA
      - ±1 %FS
-     - -0.35 %FS
-     - +0.11, -0.04 %FS
-     - +0.24 %FS
+     - -0.12 %FS
+     - +0.24, -0.01 %FS
+     - +0.31 %FS
      - model and extracted, CI
    * - CMFB overshoot after a +20 % common-mode step
      - ≤ 10 %
@@ -244,17 +244,17 @@ testbenches on the extracted loop filter at the same corner.
      - 0.02 %
      - 0.06 %
      - extracted, CI
-   * - Density, DOUT high minus low during RST
+   * - Density, DOUT high minus low during RST, +40 nA
      - ±1 %FS
-     - -0.02 %FS
-     - +0.02 %FS
-     - +0.27 %FS
+     - +0.05 %FS
+     - +0.08 %FS
+     - +0.15 %FS
      - extracted, CI
    * - Wake-up spread
      - ≤ 0.045
-     - 0.038
-     - 0.041
-     - 0.041
+     - 0.040
+     - 0.042
+     - 0.042
      - extracted, CI
    * - I_DAC against IREF
      - ±1.5 %
@@ -294,9 +294,9 @@ testbenches on the extracted loop filter at the same corner.
      - schematic, CI
    * - Longest run of equal bits at ±90 % of full scale
      - ≤ 40
-     - 30
-     - 30
-     - 32
+     - 24
+     - 25
+     - 28
      - extracted, CI
    * - Wrong decisions and detector periods at ±90 %
      - 0, 0
@@ -306,9 +306,9 @@ testbenches on the extracted loop filter at the same corner.
      - extracted, CI
    * - Lowest IT node at ±90 %
      - ≥ 0.15 V
-     - 0.204 V
-     - 0.304 V
-     - 0.353 V
+     - 0.207 V
+     - 0.313 V
+     - 0.367 V
      - extracted, CI
    * - V_S follower and boost amplifier overshoot
      - ≤ 10 %
@@ -332,19 +332,25 @@ testbenches on the extracted loop filter at the same corner.
      - ≤ 0.2 mV
      -
      -
-     - 4.31 mV
+     - 4.11 mV
      - extracted, CI (not met)
-   * - First-integrator overshoot after a pulse
+   * - First-integrator overshoot after a pulse, 0 nA and +40 nA
      - ≤ 10 %
-     - 2.51 %
-     - 2.73 %
-     - 3.08 %
+     - 1.98 %
+     - 1.98, 2.62 %
+     - 3.26 %
+     - extracted, CI
+   * - First-integrator leak per period, 0 nA and +40 nA
+     - ±0.005
+     - -0.0012
+     - +0.0002, +0.0012
+     - +0.0012
      - extracted, CI
    * - Doubled pulse against twice the single one
      - ≤ 1 %
      - 0.01 %
-     - 0.06 %
-     - 0.09 %
+     - 0.01 %
+     - 0.22 %
      - extracted, CI
    * - Input node time constant at 60 nA
      - ≤ 4 us
@@ -374,18 +380,18 @@ testbenches on the extracted loop filter at the same corner.
 Two rows are not met. The offset row misses by 1 nA after three recorded
 attempts ("Offset shares"), and the QFG drift row misses on the second stage,
 whose fix is analysed in note qfg_leakage. Both stand in signoff/pending.
-The stretch row of 60 dB SNDR is not met (55.85 to 57.91 dB). The DC
-density figures rest on the charge of the floating QFG gates and have not
-yet been shown to converge with the solver's tolerance: six runs of
-modulator_dc at typical over solver settings read +40 nA from -0.33 to
-+0.52 %FS, and no two agreed within 0.1 %FS ("Long runs of the modulator",
-Section 5; "HAZLO design review", Section 4, E1).
+The stretch row of 60 dB SNDR is not met (57.77 to 59.56 dB). The DC
+densities of CI are taken at reltol 1e-4; at typical the converged setting
+(reltol 1e-6, which reltol 1e-7 matched within 0.04 %FS on the cells
+before the CMFB change) reads +0.31 and -0.33 %FS, 0.73 and 0.57
+%FS from CI's figures, which is the solver's share of every density that
+CI prints ("Long runs of the modulator", Section 6).
 
 6 Power
 -------
 
-The analog supply current at 1.8 V and 27 C is 1.44 uA (2.60 uW, supply
-testbench, CI run of commit a4a31b2). The table gives the bias block's
+The analog supply current at 1.8 V and 27 C is 1.45 uA (2.61 uW, supply
+testbench, CI run of commit 11e097b). The table gives the bias block's
 outputs at the typical corner, from the dac testbench of the same run, and
 the rest of the supply current by difference. The rest is the loop filter's own mirrors,
 the CMFB's discharge branches, the comparator and the overload detector.
@@ -408,9 +414,9 @@ the CMFB's discharge branches, the comparator and the overload detector.
    * - Bias block's own branches (IREF diode, mirrors, V_S)
      - 471.2 nA
    * - The rest
-     - 507 nA
+     - 512 nA
    * - Total (supply testbench)
-     - 1.44 uA
+     - 1.45 uA
 
 7 Loop filter
 -------------
@@ -421,13 +427,15 @@ one-period pulse ("Realised loop filter"), and at typical it realises about
 
 ::
 
-   H(s) = k (1 + 2.75 sT) exp(-0.35 sT) / (sT (sT - 0.019))
+   H(s) = k (1 + 2.96 sT) exp(-0.35 sT) / (sT)^2
 
-The direct-path coefficient is raised to 2.75 so that its zero takes up the
+The direct-path coefficient is raised so that its zero takes up the
 excess delay of 0.35 T, which comes from the input node's lag (2.8 to 3.1 us
-at 60 nA) and the G10 output mirror. The first state grows by 1.9 % a
-period, a pole near 300 Hz. Over the corners a reads 2.73 to 2.83, the
-delay 0.34 to 0.38 T and the growth 1.9 to 2.0 % a period.
+at 60 nA) and the G10 output mirror. The first state neither grows nor
+decays: its leak is within ±0.0013 a period at every corner, since the
+state-1 CMFB's cross inputs were trimmed (note first_integrator_leak; it
+grew by 1.9 % a period before). Over the corners a reads 2.96 to 3.03 at
+0 nA and 2.93 to 3.02 at +40 nA, and the delay 0.33 to 0.37 T.
 
 8 Input range and overload
 --------------------------
@@ -454,15 +462,17 @@ shorted to its own pair's diode node. The gates are released at the fall of
 RST and the ties at the next rising edge of CLK. The QFG reset switches are
 driven by CLR, which is RST or not EN, so no gate floats while the
 modulator is off. The wake-up, from EN until the 64-period running density
-stays within 5 %FS of its final value, is 0.67 to 0.68 ms at +40 nA, of
+stays within 5 %FS of its final value, is 0.679 ms at +40 nA at every corner, of
 which 50 us is RST.
 
 10 Curves
 ---------
 
 The curves below are drawn by tools/datasheet_plots.tcl (`make plots`) from
-the files of the CI run that Section 5 quotes (commit a4a31b2) and from
-`make sweep` at commit fa52321 ("HAZLO real-number model", Section 6).
+the files of the CI run that Section 5 quotes (commit 11e097b) and from
+`make sweep` at commit fa52321, on the cells before the CMFB change of note
+first_integrator_leak ("HAZLO real-number model", Section 6); the sweep
+was not run again on the committed cells.
 
 The model's SNDR against the level of a 122.07 Hz sine, at each corner
 (`make sweep`), is shown below.

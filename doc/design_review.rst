@@ -312,8 +312,9 @@ shows it; signoff/pending lists the parts not built yet.
        modulators as two runs, the loop_filter testbench is one an
        operating point, and the model's largest block testbench runs
        beside its small ones (note ci_time); `make` runs one modulator
-       beside the supply testbench. The CI wall time is recorded in the
-       README.
+       beside the supply testbench. CI took 121 minutes before and
+       89 after (clean clone of commit 11e097b), against the aim of
+       60 (pending).
    * - E7
      - The overload detector's count rests on a 6.7 fF capacitor with no
        mismatch run.

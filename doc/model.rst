@@ -542,3 +542,23 @@ dB at fast, against 54 dB, with 11 and 6 overload clears in 8192 periods at
 typical and slow and none at fast. The model's bench is the shortest that
 judges the SNDR; the loop_filter testbench alone shows the fall of a, but no
 row bounds a.
+
+8 After the CMFB change
+-----------------------
+
+The tables of Sections 2 to 7 come from the cells before the state-1
+CMFB's cross inputs were trimmed (note first_integrator_leak). In the CI
+run of commit 11e097b, on the committed cells, the model's block
+testbenches read LEAK +0.0001, -0.0013 and -0.0010 per period at typical,
+slow and fast (against -0.019 before), a of 2.96, 3.03 and 2.96 and an
+excess delay of 0.35, 0.33 and 0.37 T, and the model's SNDR at -3 dBFS
+rose to 58.46, 57.77 and 59.56 dB (59.80, 60.33 and 62.52 dB without its
+noise), with no overload clear; the stretch row of 60 dB is still missed.
+The agreement row read +0.24 / -0.01, +0.31 / -0.12 and -0.02 / +0.28
+%FS at +40 / -40 nA, the ideal model +0.41 / -0.23, +0.36 / -0.15 and
++0.22 / +0.08 %FS. The planted fault second_stage_units is now judged on
+sndr_typical, the sndr row at the typical corner, so that it reruns the
+model at one corner; in the fault's run of the CI run of commit b2a2139 it
+read 49.31 dB at typical against 54 dB (22.26 dB before the CMFB change;
+the cause of the difference was not studied). `make sweep` was
+not run again on these cells.

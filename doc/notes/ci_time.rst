@@ -51,9 +51,20 @@ Fix
 - The planted fault second_stage_units is judged on sndr_typical, the
   specification's sndr row at the typical corner, so it reruns the model
   at one corner; the sndr row itself still runs at every corner.
-- The longest benches are listed first in signoff/hazlo.toml.
+- signoff started the testbenches in the order of the rows that read
+  them, so the rows of reset_release, qfg_drift and stress come first among
+  the project's own; in the first CI run after these changes qfg_drift
+  started last and ran alone for its last 15 minutes.
 
 The timing survey that set these: `signoff sim` of the modulator
-testbenches and the model at typical (build/time, outside the
-repository), then of the split testbenches. The wall time of the next CI
-run is in the README.
+testbenches and the model at typical (run folders outside the
+repository), then of the split testbenches.
+
+The first CI run with these changes, of commit b2a2139, took 4988 s (83
+minutes; the testbenches 4109 s, the planted faults 865 s) and peaked at
+16.6 GB; it failed on one stress decision at slow (note
+comparator_numerics). The run of commit 11e097b, with the stress
+testbench at reltol 1e-5 and the rows reordered, took 5363 s (89
+minutes). Both miss the aim of 60 minutes: the modulator testbenches and
+the model's block testbenches at three corners come to more work than 8
+cores do in an hour at reltol 1e-4.

@@ -54,88 +54,86 @@ high), after which the loop starts again.
 
 The figures below come from one CI run (`make test`: `signoff run` on
 signoff/hazlo.toml and signoff/hazlo_loop_filter.toml at once) on a clean
-clone of commit a4a31b2 with an empty HOME and nothing else running on the 8
-cores but, for its first 12 minutes, one low-priority model run of `make
-sweep`. It took 121 minutes (7287 s), against an aim of 30 minutes; its
-longest run was the agreement testbench at typical, 44 minutes, whose
-modulator_dc transient runs beside the model's block testbenches, and the
-planted faults took the last 37 minutes, most of it the model's runs of
-second_stage_units. The loop filter's configuration ran one job at a time for
-memory (note ci_memory), and the machine's memory in use, sampled every 15 s,
-peaked at 13.9 GB of 23 GB. Each row's range over the corners is the same as
-in the earlier CI run of commit 78a8488 on the same cells, and the qfg_drift
-figure as in that of commit b87f2c6. Every testbench of both configurations
-simulates the loop filter as drawn and extracted (capacitance only); the CMFB,
-comparator, DAC, bias block and overload detector are schematics with
-estimated wire loads. The model's rows come from the model, whose constants
-its block testbenches measured at the same corner on the extracted loop
-filter, and the CIC's from Icarus and the routed OpenROAD database. Rows of
-the specification come first, then rows of the project's own from the reviews.
-A row marked pending stands in signoff/pending with its reason.
+clone of commit 11e097b with an empty HOME and nothing else running on the 8
+cores but the last 14 minutes of the CI run before it and, for about 30
+minutes, one stress run at slow. It took 89 minutes
+(5363 s), against an aim of 60 minutes; its longest run was the agreement testbench at typical, 30 minutes, and
+the machine's memory in use, sampled every 15 s, peaked at 15.4 GB of 23 GB
+(note ci_time gives the changes that brought CI down from 121 minutes).
+Every testbench of both configurations simulates the loop filter as drawn and
+extracted (capacitance only); the CMFB, comparator, DAC, bias block and
+overload detector are schematics with estimated wire loads. The modulator
+testbenches run at reltol 1e-4 (stress at 1e-5); the densities that they
+print differ from the converged ones (reltol 1e-6) by up to 0.8 %FS at
+typical ("Long runs of the modulator", Section 6). The model's rows come from
+the model, whose constants its block testbenches measured at the same corner
+on the extracted loop filter, and the CIC's from Icarus and the routed
+OpenROAD database. Rows of the specification come first, then rows of the
+project's own from the reviews. A row marked pending stands in
+signoff/pending with its reason.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| DC density error at +40 nA / -40 nA (modulator_dc) | ±3 %FS | -0.33 / +0.30 %FS | -0.27 / +0.14 %FS | -0.02 / +0.02 %FS |
-| Wake-up at +40 nA (modulator_dc) | ≤ 1.0 ms (stretch 0.8) | 0.679 ms | 0.669 ms | 0.679 ms |
+| DC density error at +40 nA (modulator_dc) / -40 nA (modulator_dc_minus) | ±3 %FS | -0.42 / +0.24 %FS | -0.37 / +0.15 %FS | -0.22 / -0.08 %FS |
+| Wake-up at +40 nA (modulator_dc) | ≤ 1.0 ms (stretch 0.8) | 0.679 ms | 0.679 ms | 0.679 ms |
 | Offset, mean ± 3 sigma of 16 seeds (offset) | ±8 nA | -8.97 to +7.22 nA (pending) | | |
-| Analog power at 1.8 V (supply) | ≤ 12 uW | 2.60 uW | | |
+| Analog power at 1.8 V (supply) | ≤ 12 uW | 2.61 uW | | |
 | Power-down current at 70 C (supply) | ≤ 100 nA | | | 3.67 nA |
 | CMFB overshoot, +20 % common-mode step (cmfb_step) | ≤ 10 % | 0.02 % | 0.01 % | 0.06 % |
-| SNDR at -3 dBFS, 8192-point Hann FFT (model) | ≥ 54 dB (stretch 60) | 55.85 dB | 57.46 dB | 57.91 dB |
-| Model less transistors, density at +40 nA / -40 nA (agreement) | ±1 %FS | +0.11 / -0.04 %FS | +0.13 / -0.01 %FS | -0.35 / +0.24 %FS |
-| Ideal model less transistors, printed beside it (agreement) | | +0.33 / -0.29 %FS | +0.27 / -0.13 %FS | +0.01 / -0.01 %FS |
+| SNDR at -3 dBFS, 8192-point Hann FFT (model) | ≥ 54 dB (stretch 60) | 58.46 dB | 57.77 dB | 59.56 dB |
+| Model less transistors, density at +40 nA / -40 nA (agreement) | ±1 %FS | +0.24 / -0.01 %FS | +0.31 / -0.12 %FS | -0.02 / +0.28 %FS |
+| Ideal model less transistors, printed beside it (agreement) | | +0.41 / -0.23 %FS | +0.36 / -0.15 %FS | +0.22 / +0.08 %FS |
 | CIC words unlike the reference, unknown bits after reset (cic_bench) | 0, 0 | 0, 0 | | |
 | CIC worst setup / hold slack of slow and fast, 5 % derate (cic_flow) | ≥ 0 ns | 7980.9 / 0.095 ns | | |
 | CIC routing violations (cic_flow) | 0 | 0 | | |
-| Density, DOUT forced high minus low during RST (reset_release) | ±1 %FS | +0.02 %FS | +0.27 %FS | -0.02 %FS |
-| Wake-up spread after wake-up (modulator_dc) | ≤ 0.045 | 0.041 | 0.040 | 0.038 |
+| Density, DOUT forced high minus low during RST, +40 nA (reset_release) | ±1 %FS | +0.08 %FS | +0.15 %FS | +0.05 %FS |
+| Wake-up spread after wake-up (modulator_dc) | ≤ 0.045 | 0.042 | 0.041 | 0.040 |
 | I_DAC against IREF (dac) | ±1.5 % | -0.25 % | -0.55 % | +0.05 % |
 | V(IREF) (dac) | ≤ 0.5 V | 0.40 V | 0.45 V | 0.33 V |
 | DAC-edge spread, 10 uV to 100 mV (comparator) | ≤ 5 ns | 0.10 ns | 0.10 ns | 0.13 ns |
 | Q-edge spread, both directions (comparator) | ≤ 5 ns | 0.84 ns | 1.44 ns | 0.63 ns |
 | Latch delay t_d (comparator) | ≤ 200 ns | 82 ns | 151 ns | 52 ns |
 | Wrong decisions, failed reset checks (comparator) | 0 | 0, 0 | 0, 0 | 0, 0 |
-| Stress at ±90 % of full scale: longest run of equal bits (stress) | ≤ 40 | 30 | 32 | 30 |
+| Stress at ±90 % of full scale: longest run of equal bits (stress) | ≤ 40 | 25 | 24 | 28 |
 | Stress: wrong decisions, detector periods (stress) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Stress: lowest IT node (stress) | ≥ 0.15 V | 0.304 V | 0.353 V | 0.204 V |
+| Stress: lowest IT node (stress) | ≥ 0.15 V | 0.313 V | 0.367 V | 0.207 V |
 | V_S follower and boost amplifier overshoot (bias_steps) | ≤ 10 % | 0.43 % | 1.10 % | 0.41 % |
 | Overload clear at the Nth equal bit, ones / zeros (overload) | 42 to 80 | 56 / 56 | 52 / 52 | 58 / 58 |
 | Overload: false clears, periods of the clear (overload) | 0, 4 to 7 | 0, 5 | 0, 5 | 0, 5 |
-| QFG p - n drift in 100 ms at +40 nA (qfg_drift) | ≤ 0.2 mV | | | 4.31 mV (pending) |
-| First-integrator overshoot after a pulse (loop_filter) | ≤ 10 % | 2.73 % | 2.51 % | 3.08 % |
-| Doubled pulse against twice the single one (loop_filter) | ≤ 1 % | 0.06 % | 0.01 % | 0.09 % |
-| Input node time constant at 60 nA (lag) | ≤ 4 us | 2.84 us | 2.91 us | 3.08 us |
+| QFG p - n drift in 100 ms at +40 nA (qfg_drift) | ≤ 0.2 mV | | | 4.11 mV (pending) |
+| First-integrator overshoot after a pulse, 0 nA / +40 nA (loop_filter, loop_filter_40) | ≤ 10 % | 1.98 / 2.62 % | 2.63 / 2.25 % | 3.26 / 2.81 % |
+| First-integrator leak per period, 0 nA / +40 nA (loop_filter, loop_filter_40) | ±0.005 | +0.0002 / +0.0012 | -0.0012 / -0.0010 | +0.0006 / -0.0007 |
+| Doubled pulse against twice the single one (loop_filter) | ≤ 1 % | 0.01 % | 0.01 % | 0.22 % |
+| Input node time constant at 60 nA (lag) | ≤ 4 us | 2.84 us | 2.86 us | 3.08 us |
 
 The drawn loop filter measures 98978 um^2 with 4107 fF of extracted wiring.
 The offset row reads -8.97 to +7.22 nA and stays pending after three
 recorded attempts ("Offset shares"). The qfg_drift testbench reads the charge
-that each off reset switch moves, gmin included: 0.20 mV on the first stage
-(0.58 nA at the input) and up to 4.31 mV on the second, against 0.2 mV; note
+that each off reset switch moves, gmin included: 0.21 mV on the first stage
+(0.60 nA at the input) and up to 4.11 mV on the second, against 0.2 mV; note
 qfg_leakage gives the cause and three recorded attempts: the fix of two
 series switches with a replica brings G00 to 0.11 mV on a copy of the
 schematic, but the second stage needs a larger scale before it can take
 the fix, and the fix is not built yet.
 
-The model's SNDR meets 54 dB at every corner and misses the stretch row of 60
-dB; at typical its margin of 1.85 dB is about the scatter of one 8192-period
-run ("HAZLO real-number model", Section 6). The agreement row is met at every
-corner, but it cannot tell the fitted model from the ideal one: at typical and
-slow the fitted model is nearer the transistors, at fast the ideal one, and
-the transistor densities themselves move by up to 0.85 %FS at +40 nA between
-solver settings (schematic cells with the extracted loop filter at typical,
-"Long runs of the modulator", Section 5). The four planted faults are caught:
-dac_source_width by dac_gain (+6.0 to +6.3 %), second_stage_units by sndr
-(21.9 to 32.9 dB), cic_comb_delay by cic_function (922 words unlike the
-reference) and input_unit_net by LVS.
+The first integrator no longer grows by itself: the state-1 CMFB's cross
+inputs were trimmed so that its differential gain equals G10B's (note
+first_integrator_leak), which took the leak from -0.019 to within ±0.0013
+per period and the model's SNDR from 55.85 to 58.46 dB at typical. The
+model meets 54 dB at every corner and misses the stretch row of 60 dB by
+0.4 to 2.2 dB. The agreement row is met at every corner; against the
+converged transistor densities at typical (reltol 1e-6) the fitted model
+reads about -0.5 and +0.6 %FS ("Long runs of the modulator", Section 6). The
+four planted faults are caught: dac_source_width by dac_gain (+6.0 to +6.3 %), second_stage_units by sndr_typical (49.31 dB at typical), cic_comb_delay by cic_function (922 words unlike the reference) and input_unit_net by LVS.
 
-Outside CI, on the schematic with the committed cells (`make sine`, third
-recorded attempt, reltol 1e-5), the modulator at -3 dBFS reaches 58.78,
-59.03 and 58.77 dB SNDR at typical, slow and fast over 8192 periods, with
-no device noise in the transient, against the 54 dB that the specification
-asks of the model; HD3 is the largest spur at -60 dBc. "Long runs of the
-modulator" gives these runs, the ends of the input
-range (usable to ±90 nA) and the wake-up margin, and "Blocks at the crossings
-of the ranges" the crossings.
+Outside CI, on the schematic with the cells before the CMFB change (`make
+sine`, third recorded attempt, reltol 1e-5), the modulator at -3 dBFS
+reaches 58.78, 59.03 and 58.77 dB SNDR at typical, slow and fast over 8192
+periods, with no device noise in the transient, against the 54 dB that the
+specification asks of the model; HD3 is the largest spur at -60 dBc. "Long
+runs of the modulator" gives these runs, the ends of the input range
+(usable to ±90 nA), the wake-up margin and the solver settings, and "Blocks
+at the crossings of the ranges" the crossings.
 
 ## 3 Pins
 
@@ -222,10 +220,13 @@ The make targets are listed below.
 Every part of the specification is built. Two rows are not met and stand in
 `signoff/pending`, which CI prints: the offset row (after three recorded
 attempts, "Offset shares") and the project's own qfg_drift row (note
-qfg_leakage). The stretch row of 60 dB SNDR is printed and not met (the model
-reads 55.85 to 57.91 dB in CI; "HAZLO real-number model", Section 4, names the
-G10 mirror's diode as the lever). The review of the drawn loop filter found E1
-to E9 ("HAZLO design review", Section 4): the figures that rest on the
-floating gates' charge have not yet been shown to converge with the solver's
-tolerance, the first integrator grows by 1.9 % a period, and the overload
-detector's latch can be flipped by the solver; these are the next work.
+qfg_leakage). The stretch row of 60 dB SNDR is printed and not met. Of the
+faults that the review of the drawn loop filter found (E1 to E9, "HAZLO
+design review", Section 4), the solver's share of the densities is
+measured and the first integrator's growth is removed; the parts still to
+build stand in `signoff/pending` under keys of the project's own: the
+solver-share row and converged runs of the other modulator testbenches,
+the 16-seed leak print, reset_release at -40 nA in CI, the fourth offset
+attempt, the qfg_drift testbench's repair, the overload detector's latch,
+and the comparator's latch with EN low. CI takes longer than its aim of 60
+minutes.
