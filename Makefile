@@ -94,7 +94,8 @@ sweep: netlist layout
 	done
 
 # modulator_dc at reltol 1e-5, 1e-6 and 1e-7 and reset_release at -40 nA,
-# typical, on the extracted loop filter; the 1e-7 runs take about 90 minutes
+# typical, on the extracted loop filter; a 1e-7 run took 69 minutes on a
+# loaded machine ("Long runs of the modulator", Section 6)
 solver: netlist layout
 	signoff sim tb/solver.toml dc_plus_r5 dc_minus_r5 dc_plus_r6 dc_minus_r6 dc_plus_r7 dc_minus_r7 \
 	    reset_release_minus --corner typical -j 4 --out build/long/solver
