@@ -8,7 +8,7 @@ CELLS    := hazlo_loop_filter hazlo_cmfb hazlo_comparator hazlo_dac hazlo_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist main test test-tools signoff clean sine range margin crossings sweep plots solver
+.PHONY: all netlist main test test-tools signoff clean sine range margin crossings sweep plots solver overload-margin
 .NOTPARALLEL:
 
 all: main
@@ -93,12 +93,25 @@ sweep: netlist layout
 	    cp build/long/sweep/spec/sweep/$$corner/sweep.png build/long/sweep_$$corner.png; \
 	done
 
-# modulator_dc at reltol 1e-5, 1e-6 and 1e-7 and reset_release at -40 nA,
-# typical, on the extracted loop filter; a 1e-7 run took 69 minutes on a
-# loaded machine ("Long runs of the modulator", Section 6)
+# modulator_dc at reltol 1e-5, 1e-6 and 1e-7, reset_release at -40 nA, and
+# every modulator testbench of CI at the converged reltol of 1e-6, typical,
+# on the extracted loop filter; a 1e-7 run took 69 minutes on a loaded
+# machine ("Long runs of the modulator", Section 6)
+SOLVER_TOLERANCES := dc_plus_r5 dc_minus_r5 dc_plus_r6 dc_minus_r6 dc_plus_r7 dc_minus_r7
+SOLVER_CONVERGED  := reset_release_plus_r6 reset_release_minus_r6 supply_r6 stress_r6
+
 solver: netlist layout
-	signoff sim tb/solver.toml dc_plus_r5 dc_minus_r5 dc_plus_r6 dc_minus_r6 dc_plus_r7 dc_minus_r7 \
-	    reset_release_minus --corner typical -j 4 --out build/long/solver
+	signoff sim tb/solver.toml $(SOLVER_TOLERANCES) reset_release_minus --corner typical -j 4 \
+	    --out build/long/solver
+	signoff sim tb/solver.toml $(SOLVER_CONVERGED) --corner typical -j 4 --out build/long/converged
+
+# The overload testbench over 16 mismatch seeds at typical, and with the
+# sample node's parasitic raised by half at every corner (note
+# overload_detector)
+overload-margin:
+	signoff sim tb/overload.toml overload --corner typical --samples 16 -j 4 --out build/long/overload_seeds
+	signoff sim tb/overload.toml overload_sample --corner typical,slow,fast -j 3 \
+	    --out build/long/overload_sample
 
 # Datasheet curves from the last `signoff run` and `make sweep`
 plots:

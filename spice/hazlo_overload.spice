@@ -75,6 +75,12 @@ XMLRN2   reset_stack1  EN            reset_stack2  AVSS  sky130_fd_pr__nfet_01v8
 XMLRN3   reset_stack2  rst_b         reset_stack3  AVSS  sky130_fd_pr__nfet_01v8  L=0.15 W=0.42  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 XMLRN4   reset_stack3  state         AVSS          AVSS  sky130_fd_pr__nfet_01v8  L=0.15 W=0.42  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 
+* 20 fF on each latch node, against about 2 fF of its own devices and wire:
+* with only those, the solver once settled the latch on its other state in
+* one 3 ns step while nothing drove it (note overload_latch)
+XCL1     state         AVSS                              sky130_fd_pr__cap_mim_m3_1  W=3.2   L=3.2   MF=1 m=1
+XCL0     state_b       AVSS                              sky130_fd_pr__cap_mim_m3_1  W=3.2   L=3.2   MF=1 m=1
+
 * ------------------------------------------------------------------------------
 * Clear counter
 * ------------------------------------------------------------------------------

@@ -46,11 +46,11 @@ cdout dout 0 20f
 .control
 set num_threads=1
 set numdgt=15
-save v(clk) v(dout) v(xdut.q)
+save v(clk) v(dout) v(xdut.q) v(ovl)
 tran 100n 11.005m
 set wr_singlescale
 set wr_vecnames
-wrdata stream.txt v(clk) v(dout) v(xdut.q)
+wrdata stream.txt v(clk) v(dout) v(xdut.q) v(ovl)
 .endc
 
 .end

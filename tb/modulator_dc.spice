@@ -51,7 +51,7 @@ cdout_pos dout_pos 0 20f
 .control
 set num_threads=1
 set numdgt=12
-save v(clk_pos) v(dout_pos) v(xpos.q) i(vavdd_pos) v(avdd_pos)
+save v(clk_pos) v(dout_pos) v(xpos.q) v(ovl_pos) i(vavdd_pos) v(avdd_pos)
 tran 100n 3.665m
 meas tran supply_pos avg i(vavdd_pos) from=2.665m to=3.665m
 meas tran vdd_pos avg v(avdd_pos) from=2.665m to=3.665m
@@ -59,7 +59,7 @@ let run_power_uw = 1e6 * vdd_pos * (100n - supply_pos)
 echo "run_power_uw = $&run_power_uw"
 set wr_singlescale
 set wr_vecnames
-wrdata stream.txt v(clk_pos) v(dout_pos) v(xpos.q)
+wrdata stream.txt v(clk_pos) v(dout_pos) v(xpos.q) v(ovl_pos)
 .endc
 
 .end

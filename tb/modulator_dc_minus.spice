@@ -51,7 +51,7 @@ cdout_neg dout_neg 0 20f
 .control
 set num_threads=1
 set numdgt=12
-save v(clk_neg) v(dout_neg) v(xneg.q) i(vavdd_neg) v(avdd_neg)
+save v(clk_neg) v(dout_neg) v(xneg.q) v(ovl_neg) i(vavdd_neg) v(avdd_neg)
 tran 100n 3.665m
 meas tran supply_neg avg i(vavdd_neg) from=2.665m to=3.665m
 meas tran vdd_neg avg v(avdd_neg) from=2.665m to=3.665m
@@ -59,7 +59,7 @@ let run_power_uw = 1e6 * vdd_neg * (100n - supply_neg)
 echo "run_power_uw = $&run_power_uw"
 set wr_singlescale
 set wr_vecnames
-wrdata stream.txt v(clk_neg) v(dout_neg) v(xneg.q)
+wrdata stream.txt v(clk_neg) v(dout_neg) v(xneg.q) v(ovl_neg)
 .endc
 
 .end

@@ -13,22 +13,32 @@ HAZLO QFG gate drift during a burst
 * through B sources, to the voltages of the real one, and the replica's drain
 * current, the channel, junction and GIDL currents of the kit's model at those
 * voltages, is the current that leaves the gate. The replicas load nothing in
-* the modulator. Their drain and source voltages pass a 50 us low-pass first:
-* the gates and their nodes move at every DAC edge, and the replica's own
-* junction and overlap capacitance would otherwise carry a capacitive current
-* whose mean over the window depends on where the bit pattern stands at its
-* ends (without the low-pass, the worst pair read 2.5 times more). The
-* leakage is near linear in these small voltages (each switch sits within
-* about 11 mV of zero bias on average), so the mean of the filtered drive
-* gives the mean leakage.
+* the modulator. They follow the unfiltered voltages: the gap between a gate
+* and its node steps by one to two U_T at every DAC edge, where the leakage is
+* far from linear, so the mean of the current is not the current at the mean
+* voltage. The replica's own junction and overlap capacitance also carries a
+* displacement current, whose integral over a window is the change of its
+* charge between the window's ends. The means are therefore taken with a
+* trapezoidal weight (1 ms ramps at each end): that charge term becomes the
+* difference of the replica's mean charge over the two ramps, each over 100
+* periods of the same stationary bit pattern, in place of its difference
+* between two instants of that pattern.
+*
+* A known-answer case checks the measurement: a lone replica whose gap is a
+* square wave of plus and minus one U_T around zero mean (10 us period, the
+* node at 0.6 V, CLR at 0) must read, with the same weight, the mean of the
+* currents of two replicas held at plus and minus one U_T, which is the kit's
+* model at those two voltages; known_error_pct is the difference in percent.
+* known_filtered_pct gives what the earlier form of this bench, which drove the
+* replicas through a 50 us low-pass, reads in the same case.
 *
 * The current depends on the gap between gate and node, and the solver's
 * charge error moves the gates, so it moves the gaps too: at reltol 1e-4 the
 * first-stage rates grew 2.5 times from the 1-2 ms window to the 5-6 ms one.
 * The bench therefore runs at reltol 1e-5 with trtol 70, as the long runs do
-* (tb/sine.spice says why), and averages over 300 whole periods, 1 ms to 4
-* ms, because the bit pattern moves the rates of single 1 ms windows by about
-* 30 %. It also prints the worst pair over each half of the window
+* (tb/sine.spice says why), and weighs 1 ms to 4 ms as above, because the
+* bit pattern moves the rates of single 1 ms windows by about 30 %. It also
+* prints the worst pair over each half of the window with 0.5 ms ramps
 * (worst_early_mv, worst_late_mv), to show whether the rates still move.
 *
 * A rate is turned into a gate voltage rate through the gate's total
@@ -73,8 +83,24 @@ cdout dout 0 20f
 * ------------------------------------------------------------------------------
 * gate, node and clr are only read. v(rate) is the gate's voltage rate in V/s
 * from the replica's current, v(gmin_rate) the part of it that gmin (1 pS,
-* as set below) gives across the gap, from the unfiltered voltages.
+* as set below) gives across the gap.
 .subckt qfg_probe gate node clr ct=1p
+bn rn 0 v = v(node)
+bc c 0 v = v(clr)
+* vam carries the replica's drain current, from its drain to the gate copy:
+* the current that the real switch gives to the gate
+bq q0 0 v = v(gate)
+vam q q0 0
+* as drawn: W/L = 0.42/0.5, AD = AS = 0.1218 um^2, PD = PS = 1.42 um
+xs q c rn rn sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 / 0.42' nrs='0.29 / 0.42' sa=0 sb=0 sd=0
+brate rate 0 v = i(vam) / ct
+bgmin gmin_rate 0 v = 1e-12 * (v(node) - v(gate)) / ct
+.ends qfg_probe
+
+* The earlier form of the probe, drain and source voltages through a 50 us
+* low-pass, for the known-answer case only
+.subckt qfg_probe_filtered gate node clr ct=1p
 bfg fg 0 v = v(gate)
 rfg fg mg 50meg
 cfg mg 0 1p
@@ -83,16 +109,28 @@ rfn fn mn 50meg
 cfn mn 0 1p
 bn rn 0 v = v(mn)
 bc c 0 v = v(clr)
-* vam carries the replica's drain current, from its drain to the gate copy:
-* the current that the real switch gives to the gate
 bq q0 0 v = v(mg)
 vam q q0 0
-* as drawn: W/L = 0.42/0.5, AD = AS = 0.1218 um^2, PD = PS = 1.42 um
 xs q c rn rn sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 / 0.42' nrs='0.29 / 0.42' sa=0 sb=0 sd=0
 brate rate 0 v = i(vam) / ct
-bgmin gmin_rate 0 v = 1e-12 * (v(node) - v(gate)) / ct
-.ends qfg_probe
+.ends qfg_probe_filtered
+
+* ------------------------------------------------------------------------------
+* Known-answer case
+* ------------------------------------------------------------------------------
+* U_T at the run's temperature; the gap is node + U_T times sq (square, +-1,
+* 5 ns edges, zero mean), or node +- U_T held
+vsq   ka_sq    0 pulse(-1 1 0 5n 5n 4.995u 10u)
+vkan  ka_node  0 0.6
+vkac  ka_clr   0 0
+bkag  ka_gate  0 v = v(ka_node) + v(ka_sq) * 8.617333e-5 * (temper + 273.15)
+bkap  ka_plus  0 v = v(ka_node) + 8.617333e-5 * (temper + 273.15)
+bkam  ka_minus 0 v = v(ka_node) - 8.617333e-5 * (temper + 273.15)
+xka_square   ka_gate  ka_node ka_clr qfg_probe ct=1p
+xka_filtered ka_gate  ka_node ka_clr qfg_probe_filtered ct=1p
+xka_plus     ka_plus  ka_node ka_clr qfg_probe ct=1p
+xka_minus    ka_minus ka_node ka_clr qfg_probe ct=1p
 
 * One probe a gate: xp_<half>_<pair> GATE NODE CLR, ct = C_T of the pair
 xp_p_g00  xdut.xlf.g00p  inp        xdut.clr qfg_probe ct=2.378p
@@ -127,7 +165,42 @@ save v(xdut.clr)
 foreach pair $pairs
   save v(xp_p_{$pair}.rate) v(xp_n_{$pair}.rate) v(xp_p_{$pair}.gmin_rate) v(xp_n_{$pair}.gmin_rate)
 end
+save v(xka_square.rate) v(xka_filtered.rate) v(xka_plus.rate) v(xka_minus.rate)
 tran 100n 4m
+
+* Trapezoidal weights: the whole window, 1 to 4 ms with 1 ms ramps, and its
+* halves, 1 to 2.5 ms and 2.5 to 4 ms with 0.5 ms ramps. A weighted mean is
+* the integral of weight times rate over the integral of the weight.
+let t = time
+let up = (t - 1m) / 1m
+let down = (4m - t) / 1m
+let w_all = up * (up gt 0) * (up lt 1) + (up ge 1) * (down ge 1) + down * (down gt 0) * (down lt 1)
+let up = (t - 1m) / 0.5m
+let down = (2.5m - t) / 0.5m
+let w_early = up * (up gt 0) * (up lt 1) + (up ge 1) * (down ge 1) + down * (down gt 0) * (down lt 1)
+let up = (t - 2.5m) / 0.5m
+let down = (4m - t) / 0.5m
+let w_late = up * (up gt 0) * (up lt 1) + (up ge 1) * (down ge 1) + down * (down gt 0) * (down lt 1)
+meas tran sum_all integ w_all from=0 to=4m
+meas tran sum_early integ w_early from=0 to=4m
+meas tran sum_late integ w_late from=0 to=4m
+
+* the known-answer case
+let ka_square = w_all * v(xka_square.rate)
+let ka_filtered = w_all * v(xka_filtered.rate)
+meas tran ka_square_integ integ ka_square from=0 to=4m
+meas tran ka_filtered_integ integ ka_filtered from=0 to=4m
+meas tran ka_plus_mean avg v(xka_plus.rate) from=1m to=4m
+meas tran ka_minus_mean avg v(xka_minus.rate) from=1m to=4m
+let ka_expected = (ka_plus_mean + ka_minus_mean) / 2
+let known_error_pct = 100 * (ka_square_integ / sum_all - ka_expected) / ka_expected
+let known_filtered_pct = 100 * (ka_filtered_integ / sum_all - ka_expected) / ka_expected
+let known_plus_fa = 1e15 * 1p * ka_plus_mean
+let known_minus_fa = 1e15 * 1p * ka_minus_mean
+echo "known_plus_fa = $&known_plus_fa"
+echo "known_minus_fa = $&known_minus_fa"
+echo "known_error_pct = $&known_error_pct"
+echo "known_filtered_pct = $&known_filtered_pct"
 
 * p - n drift of each pair in 100 ms (mV), over the whole window and its halves
 let worst_mv = 0
@@ -136,18 +209,21 @@ let worst_stage1_mv = 0
 let worst_early_mv = 0
 let worst_late_mv = 0
 foreach pair $pairs
-  meas tran rate_p_{$pair} avg v(xp_p_{$pair}.rate) from=1m to=4m
-  meas tran rate_n_{$pair} avg v(xp_n_{$pair}.rate) from=1m to=4m
-  meas tran gmin_p_{$pair} avg v(xp_p_{$pair}.gmin_rate) from=1m to=4m
-  meas tran gmin_n_{$pair} avg v(xp_n_{$pair}.gmin_rate) from=1m to=4m
-  meas tran early_p_{$pair} avg v(xp_p_{$pair}.rate) from=1m to=2.5m
-  meas tran early_n_{$pair} avg v(xp_n_{$pair}.rate) from=1m to=2.5m
-  meas tran late_p_{$pair} avg v(xp_p_{$pair}.rate) from=2.5m to=4m
-  meas tran late_n_{$pair} avg v(xp_n_{$pair}.rate) from=2.5m to=4m
-  let drift = 1e3 * 0.1 * (rate_p_{$pair} - rate_n_{$pair})
-  let share = 1e3 * 0.1 * (gmin_p_{$pair} - gmin_n_{$pair})
-  let early = 1e3 * 0.1 * (early_p_{$pair} - early_n_{$pair})
-  let late = 1e3 * 0.1 * (late_p_{$pair} - late_n_{$pair})
+  let diff = v(xp_p_{$pair}.rate) - v(xp_n_{$pair}.rate)
+  let gmin_diff = v(xp_p_{$pair}.gmin_rate) - v(xp_n_{$pair}.gmin_rate)
+  let diff_all = w_all * diff
+  let diff_early = w_early * diff
+  let diff_late = w_late * diff
+  let gmin_all = w_all * gmin_diff
+  meas tran all_{$pair} integ diff_all from=0 to=4m
+  meas tran early_{$pair} integ diff_early from=0 to=4m
+  meas tran late_{$pair} integ diff_late from=0 to=4m
+  meas tran gmin_{$pair} integ gmin_all from=0 to=4m
+  let drift_{$pair} = 1e3 * 0.1 * all_{$pair} / sum_all
+  let drift = drift_{$pair}
+  let share = 1e3 * 0.1 * gmin_{$pair} / sum_all
+  let early = 1e3 * 0.1 * early_{$pair} / sum_early
+  let late = 1e3 * 0.1 * late_{$pair} / sum_late
   echo "{$pair}_drift_mv = $&drift"
   echo "{$pair}_gmin_mv = $&share"
   let worst_mv = max(worst_mv, abs(drift))
@@ -160,7 +236,7 @@ end
 * first-stage gate is a gain error of 1 mV / (n U_T) between the halves, which
 * the input sees as that times I_cm = 110 nA; n U_T is 38.5 mV at 70 C.
 foreach pair g00 g10b g10o c1
-  let worst_stage1_mv = max(worst_stage1_mv, abs(1e3 * 0.1 * (rate_p_{$pair} - rate_n_{$pair})))
+  let worst_stage1_mv = max(worst_stage1_mv, abs(drift_{$pair}))
 end
 let drift_na = worst_stage1_mv * 110 / 38.5
 echo "worst_stage1_mv = $&worst_stage1_mv"

@@ -74,7 +74,7 @@ cdout_neg dout_neg 0 20f
 .control
 set num_threads=1
 set numdgt=12
-save v(clk_pos) v(dout_pos) v(dout_neg) v(xpos.q) v(xneg.q) i(vavdd_pos) v(avdd_pos)
+save v(clk_pos) v(dout_pos) v(dout_neg) v(xpos.q) v(xneg.q) v(ovl_pos) v(ovl_neg) i(vavdd_pos) v(avdd_pos)
 tran 100n 3.665m
 meas tran supply_pos avg i(vavdd_pos) from=2.665m to=3.665m
 meas tran vdd_pos avg v(avdd_pos) from=2.665m to=3.665m
@@ -82,7 +82,7 @@ let run_power_uw = 1e6 * vdd_pos * (100n - supply_pos)
 echo "run_power_uw = $&run_power_uw"
 set wr_singlescale
 set wr_vecnames
-wrdata stream.txt v(clk_pos) v(dout_pos) v(dout_neg) v(xpos.q) v(xneg.q)
+wrdata stream.txt v(clk_pos) v(dout_pos) v(dout_neg) v(xpos.q) v(xneg.q) v(ovl_pos) v(ovl_neg)
 .endc
 
 .end

@@ -62,7 +62,7 @@ sforce xdut.xcmp.bit force_high force_ctl 0 swforce
 .control
 set num_threads=1
 set numdgt=12
-save v(clk) v(dout) v(xdut.q) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(inp) v(inn)
+save v(clk) v(dout) v(xdut.q) v(ovl) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(inp) v(inn)
 save v(xdut.xlf.g00p) v(xdut.xlf.g00n) v(xdut.xlf.g10bp) v(xdut.xlf.g10bn) v(xdut.xlf.g10op) v(xdut.xlf.g10on) v(xdut.xlf.g20bp) v(xdut.xlf.g20bn) v(xdut.xlf.g20op) v(xdut.xlf.g20on) v(xdut.xlf.g21bp) v(xdut.xlf.g21bn) v(xdut.xlf.g21op) v(xdut.xlf.g21on) v(xdut.xcmfb.gc1b) v(xdut.xcmfb.gc1p) v(xdut.xcmfb.gc1n) v(xdut.xcmfb.gc2b) v(xdut.xcmfb.gc2p) v(xdut.xcmfb.gc2n)
 tran 100n 3.665m
 meas tran release_inp_v find v(inp) at=51u
@@ -94,7 +94,7 @@ meas tran release_x2p_v find v(xdut.x2p) at=51u
 meas tran release_x2n_v find v(xdut.x2n) at=51u
 set wr_singlescale
 set wr_vecnames
-wrdata stream.txt v(clk) v(dout) v(xdut.q)
+wrdata stream.txt v(clk) v(dout) v(xdut.q) v(ovl)
 .endc
 
 .end

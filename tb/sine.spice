@@ -62,12 +62,9 @@ meas tran supply avg i(vavdd) from=1.001m to=82.93m
 meas tran vdd_avg avg v(avdd) from=1.001m to=82.93m
 let run_power_uw = 1e6 * vdd_avg * (100n - supply)
 echo "run_power_uw = $&run_power_uw"
-meas tran ovl_max max v(ovl) from=1.001m to=82.93m
-let overload_acted = ovl_max gt 0.5 * vdd_avg
-echo "overload_acted = $&overload_acted"
 set wr_singlescale
 set wr_vecnames
-wrdata sine.txt v(clk) v(dout)
+wrdata sine.txt v(clk) v(dout) v(ovl)
 .endc
 
 .end

@@ -5,7 +5,9 @@ HAZLO supply power and power-down current
 * A 0.6 ms burst at +40 nA. Power counts I(AVDD) and the IREF current, both at
 * AVDD, over the last 0.2 ms. EN, IREF and the sensor current then go to zero,
 * and the power-down current is I(AVDD) from 0.2 ms to 0.3 ms later, so it
-* sees the charge that the burst left behind.
+* sees the charge that the burst left behind. Before the burst, the operating
+* point with EN low gives the current of a part that powers up disabled; a
+* latch without a defined state draws microamps there.
 
 .include spice/hazlo_modulator.spice
 
@@ -42,7 +44,10 @@ cdout dout 0 20f
 .control
 set num_threads=1
 set numdgt=12
-save i(vavdd) v(avdd) v(clk) v(dout) v(xdut.q)
+op
+let op_current_na = -1e9 * i(vavdd)
+echo "op_current_na = $&op_current_na"
+save i(vavdd) v(avdd) v(clk) v(dout) v(xdut.q) v(ovl)
 tran 100n 901u
 meas tran supply_on avg i(vavdd) from=401u to=601u
 meas tran supply_off avg i(vavdd) from=801u to=901u
@@ -53,7 +58,7 @@ echo "power_uw = $&power_uw"
 echo "pd_current_na = $&pd_current_na"
 set wr_singlescale
 set wr_vecnames
-wrdata stream.txt v(clk) v(dout) v(xdut.q)
+wrdata stream.txt v(clk) v(dout) v(xdut.q) v(ovl)
 .endc
 
 .end

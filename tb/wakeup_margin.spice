@@ -74,7 +74,7 @@ cdout_high dout_high 0 20f
 .control
 set num_threads=1
 set numdgt=12
-save v(clk_low) v(dout_low) v(dout_high) v(xlow.q) v(xhigh.q) i(vavdd_low) v(avdd_low)
+save v(clk_low) v(dout_low) v(dout_high) v(xlow.q) v(xhigh.q) v(ovl_low) v(ovl_high) i(vavdd_low) v(avdd_low)
 tran 100n 3.665m
 meas tran supply_low avg i(vavdd_low) from=2.665m to=3.665m
 meas tran vdd_low avg v(avdd_low) from=2.665m to=3.665m
@@ -82,7 +82,7 @@ let run_power_uw = 1e6 * vdd_low * (100n - supply_low)
 echo "run_power_uw = $&run_power_uw"
 set wr_singlescale
 set wr_vecnames
-wrdata stream.txt v(clk_low) v(dout_low) v(dout_high) v(xlow.q) v(xhigh.q)
+wrdata stream.txt v(clk_low) v(dout_low) v(dout_high) v(xlow.q) v(xhigh.q) v(ovl_low) v(ovl_high)
 .endc
 
 .end

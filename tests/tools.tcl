@@ -945,6 +945,112 @@ try {
             -ideal check -periods 59 -enable 1e-6 -vdd 1.8] "-ideal check needs -q"
     }
 
+    # ------------------------------------------------------------------------------
+    # Clears of the overload detector in a modulator record
+    # ------------------------------------------------------------------------------
+
+    # Adds v(q), equal to DOUT, and v(ovl) to a stream wave. OVL rises 0.75 T
+    # into the period of each bit listed in rises, when the detector has
+    # shared that bit, and stays high for five periods; the falling edge of
+    # the next period is the first to see it.
+    proc clear_wave {path bits rises {level 1.8}} {
+        global T
+        stream_wave $path $bits
+        set lines [split [string trimright [slurp $path] \n] \n]
+        set channel [open $path w]
+        puts $channel "[lindex $lines 0] v(q) v(ovl)"
+        foreach line [lrange $lines 1 end] {
+            lassign $line time clock enable dout
+            set ovl 0.0
+            foreach rise $rises {
+                set start [expr {($rise + 0.75) * $T}]
+                if {$time >= $start && $time < $start + 5 * $T} {
+                    set ovl $level
+                }
+            }
+            puts $channel [format "%s %.9e %.9e" $line $dout $ovl]
+        }
+        close $channel
+    }
+    proc clear_case {name bits rises expected {message {}} {level 1.8}} {
+        global scratch bitstream_tool
+        set path [file join $scratch $name.txt]
+        clear_wave $path $bits $rises $level
+        expect_either [run $bitstream_tool $path -dout v(dout) -q v(q) -overload v(ovl) \
+            -ideal check -periods [string length $bits] -enable 1e-6 -vdd 1.8] $expected $message
+    }
+    # bit 99 is 0 and bit 100 of a second mixed part is 1
+    set mixed [string repeat 10 50]
+    # Bits 100 to 141 are 42 ones, the least run the detector may act on
+    case clear_after_42 {
+        clear_case clear_after_42 "$mixed[string repeat 1 42]$mixed" {141} {checked_periods 242 clears 1}
+    }
+    # Bits 100 to 140 are 41 ones: the clear seen at the edge of bit 141
+    # fails the record
+    case clear_after_41 {
+        clear_case clear_after_41 "$mixed[string repeat 1 41]$mixed" {140} {} \
+            "v(ovl) rose before the falling edge at 0.00141500"
+    }
+    case clear_after_41_count {
+        clear_case clear_after_41_count "$mixed[string repeat 1 41]$mixed" {140} {} \
+            "after only 41 equal bits in a row (the detector needs 42)"
+    }
+    # Two clears, after runs of 61 zeros (bits 99 to 159) and 56 ones (bits
+    # 260 to 315)
+    case clear_two {
+        clear_case clear_two "$mixed[string repeat 0 60]$mixed[string repeat 1 56]$mixed" {159 315} \
+            {checked_periods 416 clears 2}
+    }
+    # A clear after alternating bits, and one high from the first edge on
+    case clear_in_mixed_bits {
+        clear_case clear_in_mixed_bits "$mixed$mixed" {120} {} "after only 1 equal bits in a row"
+    }
+    case clear_at_start {
+        clear_case clear_at_start "$mixed$mixed" {-1} {} "after only 0 equal bits in a row"
+    }
+    # OVL at half the supply at the sampling edges
+    case clear_between_levels {
+        clear_case clear_between_levels "$mixed[string repeat 1 60]$mixed" {159} {} \
+            "between the logic levels" 0.9
+    }
+    case clear_none {
+        clear_case clear_none "$mixed[string repeat 1 60]$mixed" {} {checked_periods 260 clears 0}
+    }
+
+    # The sine testbench's spectrum with the clear check: a first-order stream
+    # of 8292 periods has no long run, so it reads no clear, and a clear put
+    # into it fails the record
+    proc first_order_bits {count} {
+        set pi [expr {acos(-1)}]
+        set state 0.0
+        set bits {}
+        for {set n 0} {$n < $count} {incr n} {
+            set x [expr {0.5 * sin(2 * $pi * 10 * ($n - 100) / 8192)}]
+            set bit [expr {$state >= 0 ? 1 : 0}]
+            set state [expr {$state + $x - (2 * $bit - 1)}]
+            append bits $bit
+        }
+        return $bits
+    }
+    case spectrum_overload_none {
+        set path [file join $scratch spectrum_clear_none.txt]
+        clear_wave $path [first_order_bits 8292] {}
+        set result [run $spectrum_tool $path -skip 100 -overload v(ovl) -vdd 1.8]
+        if {[dict get $result code] != 0 || [dict get $result figures clears] != 0} {
+            error "exit code [dict get $result code], figures [dict get $result figures]"
+        }
+    }
+    case spectrum_overload_unexplained {
+        set path [file join $scratch spectrum_clear.txt]
+        clear_wave $path [first_order_bits 8292] {3000}
+        expect_fail [run $spectrum_tool $path -skip 100 -overload v(ovl) -vdd 1.8] \
+            "v(ovl) rose before the falling edge at 0.03001500"
+    }
+    case spectrum_overload_bits {
+        expect_fail [run $spectrum_tool [file join $scratch stream.bits] -bits -overload v(ovl)] \
+            "-overload needs a waveform"
+    }
+
     # A record of 500 periods: the density is that of its last 256
     case long_record {
         set bits "[string repeat 0 244][string repeat 0111 64]"
@@ -1000,13 +1106,23 @@ try {
             x2_min_v 0.995 x2_max_v 1.005 headroom_min_v 0.2}
     }
     # The run starts before -start and counts from it; the overload flag is
-    # high from period 300 to 304
+    # high from period 300 to 304, after alternating bits, so no run of the
+    # record explains the clear and the record fails
     case stress_start_and_overload {
         set path [file join $scratch stress_late.txt]
         stress_wave $path $stress_bits $stress_bits
         set result [run $stress_tool $path -periods 320 -start 1.2e-3 -vdd 1.8 -x1 {v(x1p) v(x1n)} \
             -x2 {v(x2p) v(x2n)} -overload v(ovl)]
-        expect_pass $result {longest_run 20 wrong_decisions 0 x1_min_v 0.95 x1_max_v 1.05
+        expect_fail $result "v(ovl) rose before the falling edge at 0.00300500"
+    }
+    # The same flag after a run of 50 zeros (bits 250 to 299): five periods
+    case stress_overload_after_run {
+        set path [file join $scratch stress_run.txt]
+        set bits "[string repeat 10 50][string repeat 1 40][string repeat 01 55][string repeat 0 50][string repeat 10 50]"
+        stress_wave $path $bits $bits
+        set result [run $stress_tool $path -periods 320 -start 1.2e-3 -vdd 1.8 -x1 {v(x1p) v(x1n)} \
+            -x2 {v(x2p) v(x2n)} -overload v(ovl)]
+        expect_pass $result {longest_run 50 wrong_decisions 0 x1_min_v 0.95 x1_max_v 1.05
             x2_min_v 0.995 x2_max_v 1.005 overload_periods 5}
     }
     case stress_missing_column {

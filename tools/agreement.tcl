@@ -24,16 +24,12 @@ proc agreement::model_density {folder constants level} {
     return [bitstream::density [stream $wave v(clk) v(dout) 1.8]]
 }
 
-# DOUT at the falling edges; with q, every bit must also agree with Q and
-# with DOUT after t_d, as modulator_dc checks
-proc agreement::stream {path clock dout vdd {q {}}} {
+# DOUT at the falling edges; with q and ovl, every bit must also agree with
+# Q and with DOUT after t_d, and every clear must follow a long run, as
+# modulator_dc checks
+proc agreement::stream {path clock dout vdd {q {}} {ovl {}}} {
     variable periods
-    set wave [bitstream::read_wave $path]
-    set samples [bitstream::sample $wave $clock $dout $vdd 1e-6 $periods]
-    if {$q ne {}} {
-        bitstream::check_latches $wave $clock $dout $q $vdd $samples 0.5e-6
-    }
-    return [lmap sample $samples {lindex $sample 1}]
+    return [lindex [bitstream::record $path $clock $dout $vdd 1e-6 $periods $q $ovl] 0]
 }
 
 # ------------------------------------------------------------------------------
@@ -71,7 +67,8 @@ proc agreement::main {} {
     }
     foreach level $levels sign {pos neg} {
         set run [file join $folder transistors_$sign]
-        set ys [stream [file join $run stream.txt] v(clk_$sign) v(dout_$sign) $vdd v(x$sign.q)]
+        set ys [stream [file join $run stream.txt] v(clk_$sign) v(dout_$sign) $vdd v(x$sign.q) \
+            v(ovl_$sign)]
         set seen [bitstream::density $ys]
         set tag [expr {$level > 0 ? "plus" : "minus"}]
         set fitted [dict get $models $level fitted]

@@ -7,6 +7,9 @@ namespace eval bitstream {
     variable window  256
     variable running 64
     variable band    0.05
+    # the overload detector acts at 52 to 59 equal bits over the corners and
+    # never before 42 (rows overload_clear_run and overload_clear_run_zeros)
+    variable clear_run 42
 }
 
 # ------------------------------------------------------------------------------
@@ -183,6 +186,54 @@ proc bitstream::check_latches {wave clock dout q vdd samples delay} {
     }
 }
 
+# Every rise of OVL must follow a run of at least clear_run equal bits. The
+# detector shares the bit of each period while CLK is low, so a run that
+# ends with bit k - 1 raises OVL before the falling edge that samples bit k.
+# OVL is read at the sampling edges; returns a {time run} pair for each
+# edge at which OVL is first high, with the run that ends at the bit before.
+proc bitstream::clears {wave ovl vdd samples} {
+    variable clear_run
+    set times [column $wave time]
+    set levels [column $wave $ovl]
+    set result {}
+    set run 0
+    set before 0
+    set high 0
+    foreach sample $samples {
+        lassign $sample time y
+        set index [lsearch -real -bisect $times $time]
+        set now [level $times $levels $index $time $vdd $ovl]
+        if {$now && !$high} {
+            if {$run < $clear_run} {
+                error [format "%s rose before the falling edge at %.9g s after only %d equal\
+                    bits in a row (the detector needs %d)" $ovl $time $run $clear_run]
+            }
+            lappend result [list $time $run]
+        }
+        set high $now
+        set run [expr {$y == $before ? $run + 1 : 1}]
+        set before $y
+    }
+    return $result
+}
+
+# DOUT at count falling edges of clock after enable, as bits of -1 and +1,
+# with the checks of the modulator testbenches: with q, every bit must agree
+# with Q and with DOUT after t_d; with ovl, every clear must follow a run of
+# clear_run equal bits. Returns the bits and the number of clears.
+proc bitstream::record {path clock dout vdd enable count {q {}} {ovl {}}} {
+    set wave [read_wave $path]
+    set samples [sample $wave $clock $dout $vdd $enable $count]
+    if {$q ne {}} {
+        check_latches $wave $clock $dout $q $vdd $samples 0.5e-6
+    }
+    set clears {}
+    if {$ovl ne {}} {
+        set clears [clears $wave $ovl $vdd $samples]
+    }
+    return [list [lmap sample $samples {lindex $sample 1}] [llength $clears]]
+}
+
 # Triangular weights w_j = min(j + 1, 256 - j), j = 0..255, over the last 256
 # periods of the record (periods 110 to 365 of the usual 366).
 proc bitstream::density {ys} {
@@ -297,11 +348,11 @@ proc bitstream::main {arguments} {
     if {[llength $arguments] == 0} {
         error "usage: bitstream.tcl FILE -dout COLUMN -ideal Y -enable SECONDS\
             ?-clock COLUMN? ?-vdd VOLTS? ?-wakeup? ?-reference COLUMN? ?-q COLUMN?\
-            ?-q_reference COLUMN? ?-periods N?"
+            ?-q_reference COLUMN? ?-periods N? ?-overload COLUMN?"
     }
     set options [options [lrange $arguments 1 end] \
         [list -dout {} -ideal {} -enable {} -clock v(clk) -vdd [default_vdd] -reference none \
-            -q none -q_reference none -periods 0] \
+            -q none -q_reference none -periods 0 -overload none] \
         {-wakeup} {-enable -vdd -periods}]
 
     set wave [read_wave [lindex $arguments 0]]
@@ -314,6 +365,7 @@ proc bitstream::main {arguments} {
         set samples [sample $wave [dict get $options -clock] [dict get $options -dout] \
             [dict get $options -vdd] [dict get $options -enable] [dict get $options -periods]]
         latches $wave $options [dict get $options -dout] [dict get $options -q] $samples
+        overload $wave $options $samples
         puts [format "checked_periods = %d" [llength $samples]]
         return
     }
@@ -323,6 +375,7 @@ proc bitstream::main {arguments} {
 
     lassign [stream $wave $options [dict get $options -dout]] samples density
     latches $wave $options [dict get $options -dout] [dict get $options -q] $samples
+    overload $wave $options $samples
     puts [format "density_error_pct = %.4f" [expr {100.0 * ($density - [dict get $options -ideal])}]]
 
     # a second stream of the same run, against which the density is compared
@@ -347,6 +400,16 @@ proc bitstream::main {arguments} {
 proc bitstream::latches {wave options dout q samples} {
     if {$q ne "none"} {
         check_latches $wave [dict get $options -clock] $dout $q [dict get $options -vdd] $samples 0.5e-6
+    }
+}
+
+# With -overload, each clear of the record must follow a run of equal bits
+# long enough for the detector, and their number is printed
+proc bitstream::overload {wave options samples} {
+    set ovl [dict get $options -overload]
+    if {$ovl ne "none"} {
+        set clears [clears $wave $ovl [dict get $options -vdd] $samples]
+        puts [format "clears = %d" [llength $clears]]
     }
 }
 

@@ -5,9 +5,11 @@
 # low during RST (force = 0) and once with the output latch forced high
 # (force = 1), the two runs side by side. Each density is measured as
 # modulator_dc measures it, with the same latch checks, and the difference
-# of the forced run less the other is density_delta_pct.
+# of the forced run less the other is density_delta_pct. A reltol given
+# replaces the deck's, for the runs that look for the converged figures
+# (tb/solver.toml).
 #
-#   tclsh tools/reset_release.tcl plus|minus
+#   tclsh tools/reset_release.tcl plus|minus ?RELTOL?
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here blocks.tcl]
@@ -19,28 +21,32 @@ namespace eval reset_release {
     variable ideals {plus 0.4 minus -0.4}
 }
 
-# The deck with its sense and force parameters set
-proc reset_release::edits {sense force} {
-    return [list {^\.param sense=40n force=0$} ".param sense=$sense force=$force"]
+# The deck with its sense and force parameters set, and its reltol
+proc reset_release::edits {sense force reltol} {
+    set edits [list {^\.param sense=40n force=0$} ".param sense=$sense force=$force"]
+    if {$reltol ne {}} {
+        lappend edits {^\.option method=gear klu reltol=1e-4$} ".option method=gear klu reltol=$reltol"
+    }
+    return $edits
 }
 
-# DOUT at the falling edges after EN, with Q and DOUT after t_d checked
-# against each bit
+# DOUT at the falling edges after EN, checked as modulator_dc checks it:
+# Q and DOUT after t_d against each bit, and every clear of the overload
+# detector against the run before it
 proc reset_release::stream {path vdd} {
-    set wave [bitstream::read_wave $path]
-    set samples [bitstream::sample $wave v(clk) v(dout) $vdd 1e-6 $bitstream::periods]
-    bitstream::check_latches $wave v(clk) v(dout) v(xdut.q) $vdd $samples 0.5e-6
-    return [lmap sample $samples {lindex $sample 1}]
+    return [lindex [bitstream::record $path v(clk) v(dout) $vdd 1e-6 $bitstream::periods \
+        v(xdut.q) v(ovl)] 0]
 }
 
 proc reset_release::main {arguments} {
     variable root
     variable senses
     variable ideals
-    if {[llength $arguments] != 1 || ![dict exists $senses [lindex $arguments 0]]} {
-        error "usage: reset_release.tcl plus|minus"
+    lassign $arguments sign reltol
+    if {[llength $arguments] ni {1 2} || ![dict exists $senses $sign]
+            || ($reltol ne {} && (![string is double -strict $reltol] || $reltol <= 0))} {
+        error "usage: reset_release.tcl plus|minus ?RELTOL?"
     }
-    set sign [lindex $arguments 0]
     set folder  [blocks::environment SIGNOFF_DIR]
     set header  [blocks::environment SIGNOFF_HEADER]
     set netlist [blocks::environment SIGNOFF_NETLIST]
@@ -51,7 +57,7 @@ proc reset_release::main {arguments} {
     foreach name {zero one} force {0 1} {
         set run [file join $folder $name]
         lappend runs $name $run \
-            [blocks::start $run $deck $header $netlist [edits [dict get $senses $sign] $force]]
+            [blocks::start $run $deck $header $netlist [edits [dict get $senses $sign] $force $reltol]]
     }
     set figures [dict create]
     foreach {name run pid} $runs {

@@ -1,52 +1,115 @@
 # ------------------------------------------------------------------------------
-# solver.tcl   modulator_dc at another solver tolerance
+# solver.tcl   A modulator testbench at another solver tolerance
 # ------------------------------------------------------------------------------
-# Command bench: tb/modulator_dc.spice (plus) or tb/modulator_dc_minus.spice
-# (minus) as CI runs it, with only the reltol of its .option line changed,
-# measured by tools/bitstream.tcl as CI measures it. The runs that look for
-# the tolerance at which the densities converge ("Long runs of the
-# modulator") are made with it.
+# Command bench: a testbench of signoff/hazlo.toml as CI runs it, with only
+# the reltol of its .option line changed, measured by the same tool with the
+# same arguments. The runs that look for the tolerance at which the figures
+# converge ("Long runs of the modulator") are made with it; reset_release
+# takes its reltol itself (tools/reset_release.tcl).
 #
-#   tclsh tools/solver.tcl plus|minus RELTOL
+# With a second reltol, the testbench runs at both side by side, each
+# figure is printed with the suffix _a (first) or _b (second), and
+# solver_share_pct is the density error of the first less that of the
+# second: CI's share of the solver in its density, when the first is CI's
+# reltol and the second the converged one.
+#
+#   tclsh tools/solver.tcl plus|minus|supply|stress RELTOL ?RELTOL?
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here blocks.tcl]
 
 namespace eval solver {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    # deck, sign of the node names, ideal density, and whether the wake-up
-    # is measured, as signoff/hazlo.toml has them
-    variable signs {
-        plus  {modulator_dc       pos  0.4 1}
-        minus {modulator_dc_minus neg -0.4 0}
+    # deck, tool, and the tool's arguments after the file that the deck
+    # writes, as signoff/hazlo.toml has them
+    variable benches {
+        plus {
+            modulator_dc bitstream.tcl stream.txt
+            {-clock v(clk_pos) -dout v(dout_pos) -q v(xpos.q) -ideal 0.4 -enable 1e-6 -wakeup
+                -overload v(ovl_pos)}
+        }
+        minus {
+            modulator_dc_minus bitstream.tcl stream.txt
+            {-clock v(clk_neg) -dout v(dout_neg) -q v(xneg.q) -ideal -0.4 -enable 1e-6
+                -overload v(ovl_neg)}
+        }
+        supply {
+            supply bitstream.tcl stream.txt
+            {-dout v(dout) -q v(xdut.q) -ideal check -periods 59 -enable 1e-6 -overload v(ovl)}
+        }
+        stress {
+            stress stress.tcl stress.txt
+            {-periods 329 -start 0.3e-3 -x1 {v(xdut.x1p) v(xdut.x1n)} -x2 {v(xdut.x2p) v(xdut.x2n)}
+                -headroom {v(xdut.it10p) v(xdut.it10n) v(xdut.it20p) v(xdut.it20n) v(xdut.it21p)
+                    v(xdut.it21n)} -overload v(ovl)}
+        }
     }
+}
+
+# The edit that sets the reltol of a modulator deck's .option line
+proc solver::edits {reltol} {
+    return [list {^\.option method=gear klu reltol=[0-9.eE+-]+(\s|$)} \
+        ".option method=gear klu reltol=$reltol\\1"]
 }
 
 proc solver::main {arguments} {
     variable root
-    variable signs
-    lassign $arguments sign reltol
-    if {[llength $arguments] != 2 || ![dict exists $signs $sign]
-            || ![string is double -strict $reltol] || $reltol <= 0} {
-        error "usage: solver.tcl plus|minus RELTOL"
+    variable benches
+    set bench [lindex $arguments 0]
+    set reltols [lrange $arguments 1 end]
+    if {[llength $reltols] ni {1 2} || ![dict exists $benches $bench]} {
+        error "usage: solver.tcl [join [dict keys $benches] |] RELTOL ?RELTOL?"
     }
-    lassign [dict get $signs $sign] name node ideal wakeup
+    foreach reltol $reltols {
+        if {![string is double -strict $reltol] || $reltol <= 0} {
+            error "not a reltol: $reltol"
+        }
+    }
+    lassign [dict get $benches $bench] name tool file options
     set folder  [blocks::environment SIGNOFF_DIR]
     set header  [blocks::environment SIGNOFF_HEADER]
     set netlist [blocks::environment SIGNOFF_NETLIST]
     set deck [file join $root tb $name.spice]
 
-    set run [file join $folder run]
-    set edits [list {^\.option method=gear klu reltol=1e-4$} ".option method=gear klu reltol=$reltol"]
-    blocks::simulate $run $deck $header $netlist $edits
-    set arguments [list [file join $run stream.txt] -clock v(clk_$node) -dout v(dout_$node) \
-        -q v(x$node.q) -ideal $ideal -enable 1e-6]
-    if {$wakeup} {
-        lappend arguments -wakeup
+    # one run a reltol, side by side
+    set runs {}
+    foreach reltol $reltols suffix {a b} {
+        set run [file join $folder run_$suffix]
+        lappend runs $suffix $run [blocks::start $run $deck $header $netlist [edits $reltol]]
     }
-    dict for {figure value} [blocks::tool bitstream.tcl $arguments] {
-        puts [format "%s = %.4f" $figure $value]
+    set results [dict create]
+    foreach {suffix run pid} $runs {
+        if {[catch {
+            set figures [blocks::finish $run $deck]
+            set figures [dict merge $figures \
+                [blocks::tool $tool [list [file join $run $file] {*}$options]]]
+        } message failure]} {
+            foreach {- - id} $runs {
+                blocks::stop $id
+            }
+            return -options $failure $message
+        }
+        dict set results $suffix $figures
     }
+
+    if {[llength $reltols] == 1} {
+        dict for {figure value} [dict get $results a] {
+            puts [format "%s = %.6g" $figure $value]
+        }
+        return
+    }
+    foreach suffix {a b} {
+        dict for {figure value} [dict get $results $suffix] {
+            puts [format "%s_%s = %.6g" $figure $suffix $value]
+        }
+    }
+    foreach suffix {a b} {
+        if {![dict exists $results $suffix density_error_pct]} {
+            error "the run at [lindex $reltols [expr {$suffix eq "b"}]] printed no density_error_pct"
+        }
+    }
+    puts [format "solver_share_pct = %.4f" [expr {[dict get $results a density_error_pct]
+        - [dict get $results b density_error_pct]}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -190,7 +190,7 @@ proc spectrum::main {arguments} {
     variable points
     if {[llength $arguments] == 0} {
         error "usage: spectrum.tcl FILE ?-bits? ?-clock COLUMN -dout COLUMN -enable SECONDS\
-            -skip PERIODS? ?-vdd VOLTS? ?-write BITS? ?-plot PNG -title TEXT?"
+            -skip PERIODS? ?-overload COLUMN? ?-vdd VOLTS? ?-write BITS? ?-plot PNG -title TEXT?"
     }
     set vdd [default_vdd]
     if {$vdd eq {}} {
@@ -198,10 +198,13 @@ proc spectrum::main {arguments} {
     }
     set options [options [lrange $arguments 1 end] \
         [list -clock v(clk) -dout v(dout) -enable 1e-6 -skip 100 -vdd $vdd \
-            -write none -plot none -title spectrum] \
+            -overload none -write none -plot none -title spectrum] \
         {-bits} {-enable -skip}]
     set path [lindex $arguments 0]
 
+    if {[dict get $options -bits] && [dict get $options -overload] ne "none"} {
+        error "-overload needs a waveform, not -bits"
+    }
     if {[dict get $options -bits]} {
         set ys [read_bits $path]
     } else {
@@ -213,6 +216,9 @@ proc spectrum::main {arguments} {
         set samples [sample $wave [dict get $options -clock] [dict get $options -dout] \
             [dict get $options -vdd] [dict get $options -enable] [expr {$skip + $points}]]
         set ys [lmap sample [lrange $samples $skip end] {lindex $sample 1}]
+        # every clear of the overload detector, skipped periods included,
+        # must follow a run long enough for it; how often it acted
+        overload $wave $options $samples
     }
     lassign [figures $ys] sndr hd2 hd3
     puts [format "sndr_db = %.2f" $sndr]

@@ -130,8 +130,10 @@ proc stress::main {arguments} {
         lappend lines [format "headroom_min_v = %.4f" [lindex [range $wave ${-headroom} ${-start}] 0]]
     }
 
-    # periods in which the overload detector holds the loop in reset
+    # periods in which the overload detector holds the loop in reset; every
+    # clear of the record must follow a run long enough for the detector
     if {${-overload} ne "none"} {
+        clears $wave ${-overload} ${-vdd} $samples
         set flags [sample $wave ${-clock} ${-overload} ${-vdd} ${-enable} ${-periods}]
         set count 0
         foreach flag $flags {

@@ -45,3 +45,28 @@ read a clear at the 56th, 52nd and 58th equal bit at typical, slow and fast,
 OVL high for five periods, and no clear on runs of 41 bits or on alternating
 bits. The rows allow a clear from the 42nd to the 80th bit, above the 38 equal
 bits that an ideal second-order loop gives within 90 % of full scale.
+
+Mismatch and parasitic margin
+-----------------------------
+
+The count rests on the 6.7 fF sample capacitor against 1 pF and on about
+2 fF of estimated parasitics on the sample node (its 1 fF wire load Cw5
+and about 1 fF of junctions of the charge and share switches), with the
+trip points of the threshold inverters. `make overload-margin` runs the
+overload testbench outside CI (tb/overload.toml, committed cells with the
+20 fF latch capacitors of note overload_latch):
+
+- 16 mismatch seeds at typical: the detector acted at 54 to 56 equal ones
+  (sigma 0.70) and 54 to 57 equal zeros (sigma 0.87); every seed held OVL
+  for five periods, with no false clear, no unknown level and no RSTI
+  error. By seed 1 to 16, ones / zeros: 54/56, 55/56, 55/55, 56/54,
+  55/55, 56/56, 56/56, 56/55, 55/57, 56/57, 55/55, 55/56, 55/55, 56/57,
+  54/55, 56/56.
+- The sample node's parasitic raised by half (Cw5 from 1 fF to 2 fF,
+  tools/overload_margin.tcl): 50, 48 and 51 equal bits at typical, slow
+  and fast, for ones and zeros alike, five periods of OVL, no false clear.
+
+Both stay inside the rows' 42 to 80 bits; the lowest, 48 at slow with the
+raised parasitic, is 6 bits above the rows' floor and 10 above the 38
+equal bits of an ideal loop within 90 % of full scale. The detector was
+not resized.
