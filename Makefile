@@ -94,7 +94,8 @@ sweep: netlist layout
 	done
 
 # modulator_dc at reltol 1e-5, 1e-6 and 1e-7, reset_release at -40 nA, and
-# every modulator testbench of CI at the converged reltol of 1e-6, typical,
+# every modulator testbench of CI at the converged reltol of 1e-6 (offset
+# over its 16 seeds at CI's setting and at 1e-6), typical,
 # on the extracted loop filter; a 1e-7 run took 69 minutes on a loaded
 # machine ("Long runs of the modulator", Section 6)
 SOLVER_TOLERANCES := dc_plus_r5 dc_minus_r5 dc_plus_r6 dc_minus_r6 dc_plus_r7 dc_minus_r7
@@ -104,6 +105,7 @@ solver: netlist layout
 	signoff sim tb/solver.toml $(SOLVER_TOLERANCES) reset_release_minus --corner typical -j 4 \
 	    --out build/long/solver
 	signoff sim tb/solver.toml $(SOLVER_CONVERGED) --corner typical -j 4 --out build/long/converged
+	signoff sim tb/solver.toml offset_share --corner typical --samples 16 -j 4 --out build/long/offset_share
 
 # The overload testbench over 16 mismatch seeds at typical, and with the
 # sample node's parasitic raised by half at every corner (note

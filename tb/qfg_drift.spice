@@ -18,15 +18,20 @@ HAZLO QFG gate drift during a burst
 * far from linear, so the mean of the current is not the current at the mean
 * voltage. The replica's own junction and overlap capacitance also carries a
 * displacement current, whose integral over a window is the change of its
-* charge between the window's ends. The means are therefore taken with a
-* trapezoidal weight (1 ms ramps at each end): that charge term becomes the
-* difference of the replica's mean charge over the two ramps, each over 100
-* periods of the same stationary bit pattern, in place of its difference
-* between two instants of that pattern.
+* charge between the window's ends. The replica's current therefore charges
+* a copy of the gate's capacitance (v(acc) in qfg_probe), which the solver
+* integrates with the formula with which it found the displacement current,
+* so that part of the charge is the replica's own charge and nothing more;
+* summing the currents as sampled instead read a known answer several times
+* too high. The rate is then the mean of that charge over the last
+* millisecond of the window less its mean over the first, over the 2 ms
+* between them (a trapezoidal weight on the current): the replica's charge
+* enters as its mean over 100 periods at each end, in place of its value at
+* two instants of the bit pattern.
 *
 * A known-answer case checks the measurement: a lone replica whose gap is a
 * square wave of plus and minus one U_T around zero mean (10 us period, the
-* node at 0.6 V, CLR at 0) must read, with the same weight, the mean of the
+* node at 0.6 V, CLR at 0) must read, in the same way, the mean of the
 * currents of two replicas held at plus and minus one U_T, which is the kit's
 * model at those two voltages; known_error_pct is the difference in percent.
 * known_filtered_pct gives what the earlier form of this bench, which drove the
@@ -81,9 +86,10 @@ cdout dout 0 20f
 * ------------------------------------------------------------------------------
 * Replica of one reset switch
 * ------------------------------------------------------------------------------
-* gate, node and clr are only read. v(rate) is the gate's voltage rate in V/s
-* from the replica's current, v(gmin_rate) the part of it that gmin (1 pS,
-* as set below) gives across the gap.
+* gate, node and clr are only read. v(acc) is the charge that the replica's
+* current has moved, as a voltage on the gate's capacitance ct, and
+* v(gmin_rate) the gate's voltage rate in V/s that gmin (1 pS, as set below)
+* gives across the gap.
 .subckt qfg_probe gate node clr ct=1p
 bn rn 0 v = v(node)
 bc c 0 v = v(clr)
@@ -94,7 +100,15 @@ vam q q0 0
 * as drawn: W/L = 0.42/0.5, AD = AS = 0.1218 um^2, PD = PS = 1.42 um
 xs q c rn rn sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 / 0.42' nrs='0.29 / 0.42' sa=0 sb=0 sd=0
-brate rate 0 v = i(vam) / ct
+* the same current into the gate's capacitance: v(acc) is the charge that
+* the switch has moved, as a gate voltage. The solver integrates it with the
+* formula with which it found the replica's displacement current, so that
+* part telescopes to the change of the replica's charge. 1e13 ohm (10 s
+* with 1 pF) gives the node a DC path, and it starts from zero.
+facc 0 acc vam 1
+cacc acc 0 {ct}
+racc acc 0 1e13
+.ic v(acc)=0
 bgmin gmin_rate 0 v = 1e-12 * (v(node) - v(gate)) / ct
 .ends qfg_probe
 
@@ -113,7 +127,10 @@ bq q0 0 v = v(mg)
 vam q q0 0
 xs q c rn rn sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 / 0.42' nrs='0.29 / 0.42' sa=0 sb=0 sd=0
-brate rate 0 v = i(vam) / ct
+facc 0 acc vam 1
+cacc acc 0 {ct}
+racc acc 0 1e13
+.ic v(acc)=0
 .ends qfg_probe_filtered
 
 * ------------------------------------------------------------------------------
@@ -163,40 +180,27 @@ set num_threads=1
 set pairs = ( g00 g10b g10o g20b g20o g21b g21o c1 c2 )
 save v(xdut.clr)
 foreach pair $pairs
-  save v(xp_p_{$pair}.rate) v(xp_n_{$pair}.rate) v(xp_p_{$pair}.gmin_rate) v(xp_n_{$pair}.gmin_rate)
+  save v(xp_p_{$pair}.acc) v(xp_n_{$pair}.acc) v(xp_p_{$pair}.gmin_rate) v(xp_n_{$pair}.gmin_rate)
 end
-save v(xka_square.rate) v(xka_filtered.rate) v(xka_plus.rate) v(xka_minus.rate)
+save v(xka_square.acc) v(xka_filtered.acc) v(xka_plus.acc) v(xka_minus.acc)
 tran 100n 4m
 
-* Trapezoidal weights: the whole window, 1 to 4 ms with 1 ms ramps, and its
-* halves, 1 to 2.5 ms and 2.5 to 4 ms with 0.5 ms ramps. A weighted mean is
-* the integral of weight times rate over the integral of the weight.
-let t = time
-let up = (t - 1m) / 1m
-let down = (4m - t) / 1m
-let w_all = up * (up gt 0) * (up lt 1) + (up ge 1) * (down ge 1) + down * (down gt 0) * (down lt 1)
-let up = (t - 1m) / 0.5m
-let down = (2.5m - t) / 0.5m
-let w_early = up * (up gt 0) * (up lt 1) + (up ge 1) * (down ge 1) + down * (down gt 0) * (down lt 1)
-let up = (t - 2.5m) / 0.5m
-let down = (4m - t) / 0.5m
-let w_late = up * (up gt 0) * (up lt 1) + (up ge 1) * (down ge 1) + down * (down gt 0) * (down lt 1)
-meas tran sum_all integ w_all from=0 to=4m
-meas tran sum_early integ w_early from=0 to=4m
-meas tran sum_late integ w_late from=0 to=4m
-
+* The rate of a gate over 1 to 4 ms is the mean of its charge (v(acc)) over
+* 3 to 4 ms less its mean over 1 to 2 ms, over the 2 ms between them: the
+* mean current with a trapezoidal weight that rises over the first
+* millisecond and falls over the last. The halves use 0.5 ms ramps, 1 to
+* 2.5 ms and 2.5 to 4 ms.
 * the known-answer case
-let ka_square = w_all * v(xka_square.rate)
-let ka_filtered = w_all * v(xka_filtered.rate)
-meas tran ka_square_integ integ ka_square from=0 to=4m
-meas tran ka_filtered_integ integ ka_filtered from=0 to=4m
-meas tran ka_plus_mean avg v(xka_plus.rate) from=1m to=4m
-meas tran ka_minus_mean avg v(xka_minus.rate) from=1m to=4m
-let ka_expected = (ka_plus_mean + ka_minus_mean) / 2
-let known_error_pct = 100 * (ka_square_integ / sum_all - ka_expected) / ka_expected
-let known_filtered_pct = 100 * (ka_filtered_integ / sum_all - ka_expected) / ka_expected
-let known_plus_fa = 1e15 * 1p * ka_plus_mean
-let known_minus_fa = 1e15 * 1p * ka_minus_mean
+foreach probe square filtered plus minus
+  meas tran ka_{$probe}_up avg v(xka_{$probe}.acc) from=1m to=2m
+  meas tran ka_{$probe}_down avg v(xka_{$probe}.acc) from=3m to=4m
+  let ka_{$probe} = (ka_{$probe}_down - ka_{$probe}_up) / 2m
+end
+let ka_expected = (ka_plus + ka_minus) / 2
+let known_error_pct = 100 * (ka_square - ka_expected) / ka_expected
+let known_filtered_pct = 100 * (ka_filtered - ka_expected) / ka_expected
+let known_plus_fa = 1e15 * 1p * ka_plus
+let known_minus_fa = 1e15 * 1p * ka_minus
 echo "known_plus_fa = $&known_plus_fa"
 echo "known_minus_fa = $&known_minus_fa"
 echo "known_error_pct = $&known_error_pct"
@@ -209,21 +213,20 @@ let worst_stage1_mv = 0
 let worst_early_mv = 0
 let worst_late_mv = 0
 foreach pair $pairs
-  let diff = v(xp_p_{$pair}.rate) - v(xp_n_{$pair}.rate)
+  let diff = v(xp_p_{$pair}.acc) - v(xp_n_{$pair}.acc)
   let gmin_diff = v(xp_p_{$pair}.gmin_rate) - v(xp_n_{$pair}.gmin_rate)
-  let diff_all = w_all * diff
-  let diff_early = w_early * diff
-  let diff_late = w_late * diff
-  let gmin_all = w_all * gmin_diff
-  meas tran all_{$pair} integ diff_all from=0 to=4m
-  meas tran early_{$pair} integ diff_early from=0 to=4m
-  meas tran late_{$pair} integ diff_late from=0 to=4m
-  meas tran gmin_{$pair} integ gmin_all from=0 to=4m
-  let drift_{$pair} = 1e3 * 0.1 * all_{$pair} / sum_all
+  meas tran up_{$pair} avg diff from=1m to=2m
+  meas tran down_{$pair} avg diff from=3m to=4m
+  meas tran early_up_{$pair} avg diff from=1m to=1.5m
+  meas tran early_down_{$pair} avg diff from=2m to=2.5m
+  meas tran late_up_{$pair} avg diff from=2.5m to=3m
+  meas tran late_down_{$pair} avg diff from=3.5m to=4m
+  meas tran gmin_{$pair} avg gmin_diff from=1m to=4m
+  let drift_{$pair} = 1e3 * 0.1 * (down_{$pair} - up_{$pair}) / 2m
   let drift = drift_{$pair}
-  let share = 1e3 * 0.1 * gmin_{$pair} / sum_all
-  let early = 1e3 * 0.1 * early_{$pair} / sum_early
-  let late = 1e3 * 0.1 * late_{$pair} / sum_late
+  let share = 1e3 * 0.1 * gmin_{$pair}
+  let early = 1e3 * 0.1 * (early_down_{$pair} - early_up_{$pair}) / 1m
+  let late = 1e3 * 0.1 * (late_down_{$pair} - late_up_{$pair}) / 1m
   echo "{$pair}_drift_mv = $&drift"
   echo "{$pair}_gmin_mv = $&share"
   let worst_mv = max(worst_mv, abs(drift))

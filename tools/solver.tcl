@@ -13,7 +13,9 @@
 # second: CI's share of the solver in its density, when the first is CI's
 # reltol and the second the converged one.
 #
-#   tclsh tools/solver.tcl plus|minus|supply|stress RELTOL ?RELTOL?
+# offset prints solver_share_na in the same way.
+#
+#   tclsh tools/solver.tcl plus|minus|supply|offset|stress RELTOL ?RELTOL?
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here blocks.tcl]
@@ -21,7 +23,7 @@ source [file join $here blocks.tcl]
 namespace eval solver {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # deck, tool, and the tool's arguments after the file that the deck
-    # writes, as signoff/hazlo.toml has them
+    # writes, as signoff/hazlo.toml has them; offset prints its figures itself
     variable benches {
         plus {
             modulator_dc bitstream.tcl stream.txt
@@ -37,6 +39,9 @@ namespace eval solver {
             supply bitstream.tcl stream.txt
             {-dout v(dout) -q v(xdut.q) -ideal check -periods 59 -enable 1e-6 -overload v(ovl)}
         }
+        offset {
+            offset {} {} {}
+        }
         stress {
             stress stress.tcl stress.txt
             {-periods 329 -start 0.3e-3 -x1 {v(xdut.x1p) v(xdut.x1n)} -x2 {v(xdut.x2p) v(xdut.x2n)}
@@ -48,8 +53,8 @@ namespace eval solver {
 
 # The edit that sets the reltol of a modulator deck's .option line
 proc solver::edits {reltol} {
-    return [list {^\.option method=gear klu reltol=[0-9.eE+-]+(\s|$)} \
-        ".option method=gear klu reltol=$reltol\\1"]
+    return [list {^(\.option method=gear klu)(?: reltol=[0-9.eE+-]+)?(\s|$)} \
+        "\\1 reltol=$reltol\\2"]
 }
 
 proc solver::main {arguments} {
@@ -81,8 +86,10 @@ proc solver::main {arguments} {
     foreach {suffix run pid} $runs {
         if {[catch {
             set figures [blocks::finish $run $deck]
-            set figures [dict merge $figures \
-                [blocks::tool $tool [list [file join $run $file] {*}$options]]]
+            if {$tool ne {}} {
+                set figures [dict merge $figures \
+                    [blocks::tool $tool [list [file join $run $file] {*}$options]]]
+            }
         } message failure]} {
             foreach {- - id} $runs {
                 blocks::stop $id
@@ -103,13 +110,13 @@ proc solver::main {arguments} {
             puts [format "%s_%s = %.6g" $figure $suffix $value]
         }
     }
-    foreach suffix {a b} {
-        if {![dict exists $results $suffix density_error_pct]} {
-            error "the run at [lindex $reltols [expr {$suffix eq "b"}]] printed no density_error_pct"
+    # the solver's share of a density, or of an offset
+    foreach figure {density_error_pct offset_na} name {solver_share_pct solver_share_na} {
+        if {[dict exists $results a $figure] && [dict exists $results b $figure]} {
+            puts [format "%s = %.4f" $name [expr {[dict get $results a $figure]
+                - [dict get $results b $figure]}]]
         }
     }
-    puts [format "solver_share_pct = %.4f" [expr {[dict get $results a density_error_pct]
-        - [dict get $results b density_error_pct]}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
