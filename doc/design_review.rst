@@ -281,14 +281,20 @@ shows it; signoff/pending lists the parts not built yet.
        within 0.036 %FS and the same wake-up at typical ("Long runs of the
        modulator", Section 6, runs of tb/solver.toml and the agreement
        testbench). CI runs at 1e-4, 0.81 %FS from the converged density at
-       +40 nA, and the docs state that share. The row holding the
-       difference in CI and the other modulator testbenches at 1e-6 are
-       not built (pending).
+       +40 nA, and the docs state that share. The row solver_share holds
+       that difference at typical in CI (modulator_dc at 1e-4 and 1e-6 side
+       by side, within 1 %FS; -0.68 %FS in its first run), and
+       reset_release at both signs, supply, stress and offset (16 seeds)
+       have run at 1e-6 ("Long runs of the modulator", Section 7).
    * - E2
      - The qfg_drift testbench drives its replica switches through a
        low-pass, so it linearises a leak that the bit pattern rectifies.
-     - Nothing yet; the qfg_drift row and the testbench's repair are
-       pending.
+     - The replicas follow the unfiltered voltages, their current charges a
+       copy of the gate capacitance so that the displacement charge
+       telescopes, and the row qfg_drift_known holds a known-answer case
+       (a square-wave gap of plus and minus U_T) to 5 % (note
+       qfg_leakage). The two-switch fix on G00 is not built, and the
+       qfg_drift row stays pending.
    * - E3
      - The first integrator grows by 1.9 % a period, a right-half-plane
        pole near 300 Hz, whose cause is not found.
@@ -297,7 +303,9 @@ shows it; signoff/pending lists the parts not built yet.
        its cross inputs are now 19 x 18.3 um. The rows
        first_integrator_leak and first_integrator_leak_40 of
        signoff/hazlo_loop_filter.toml hold abs(leak) <= 0.005 at every
-       corner in CI. The 16-seed print is pending.
+       corner in CI. The 16-seed print is pending: the loop_filter
+       testbench's slices each draw their own mismatch, so it cannot
+       read a seed.
    * - E4
      - Wake-up away from +40 nA.
      - Found sound by the review's runs; no change.
@@ -318,7 +326,10 @@ shows it; signoff/pending lists the parts not built yet.
    * - E7
      - The overload detector's count rests on a 6.7 fF capacitor with no
        mismatch run.
-     - Nothing yet (pending).
+     - `make overload-margin` (tb/overload.toml): 16 seeds at typical act
+       at 54 to 57 equal bits, and the sample node's parasitic raised by
+       half at 48 to 51 over the corners, inside the rows' 42 to 80 (note
+       overload_detector).
    * - E8
      - Stale comments, reset_release at +40 nA only, the comparator's SR
        latch undefined with EN low, gate capacitance to the clocks not
@@ -328,13 +339,18 @@ shows it; signoff/pending lists the parts not built yet.
        coupling of each QFG gate to CLR, TIE and TIEB is broken out ("QFG
        input coupling of the drawn loop filter", Section 6); the review's
        sine runs on the extracted loop filter are in "Long runs of the
-       modulator", Section 4. The comparator's latch with EN low is
-       pending.
+       modulator", Section 4. The comparator's decision latch is cleared
+       while EN is low (note comparator_en_low), and the row powerdown_op
+       holds the supply current at the operating point with EN low.
    * - E9
      - The overload detector's latch is flipped by the solver in ordinary
        operation at slow, -6 dBFS.
-     - Nothing yet (pending); the model's overload logic and `make sweep`
-       count clears on the model only.
+     - 20 fF on each node of the latch (note overload_latch), and every
+       modulator testbench fails on a clear without a run of 42 equal bits
+       before it, with known-answer cases in tests/tools.tcl; `make sine`
+       prints the clears of each corner. The review's case was not
+       reproduced on the committed cells with or without the capacitors
+       (650 periods at slow, no clear in either).
 
 5 Changes against the plan
 --------------------------

@@ -46,5 +46,18 @@ Fix
   stress, burst and sine testbenches. The known-answer cases in
   tests/tools.tcl put a clear after 42 equal bits (passes), after 41 (the
   record fails), after alternating bits, from the first edge, and with OVL
-  between the logic levels. Each record prints how often the detector
-  acted (clears), so `make sine` prints it for every corner.
+  between the logic levels. modulator_dc, modulator_dc_minus, supply,
+  the long runs' density records and the sine testbench print how often
+  the detector acted (clears), so `make sine` prints it for every corner;
+  the stress testbench prints its periods with OVL high (row
+  stress_overload, zero).
+
+The flip was not reproduced on the committed cells. Two scratch copies of
+tb/sine.spice at -6 dBFS and 219.7 Hz, 6.5 ms at the slow corner and
+reltol 1e-5 with trtol 70, one with the latch as it was and one with the
+capacitors (both with the comparator of note comparator_en_low), ran side
+by side; both read no clear over 640 periods. Any change of the netlist
+moves the solver's steps, so the run cannot show that the capacitors
+remove the flip; they remove the conditions for it (a bistable pair of
+2 fF nodes), and the clear check makes any flip that remains fail the
+run that holds it.

@@ -191,7 +191,8 @@ The make targets are listed below.
 | `make range` | +90 nA, -90 nA and the +150 nA burst at typical and slow, outside CI |
 | `make margin` | +39 nA and +41 nA at every corner and 1100 periods at +40 nA, outside CI |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, outside CI |
-| `make solver` | modulator_dc at reltol 1e-5, 1e-6 and 1e-7 and reset_release at -40 nA, typical, outside CI (build/long/solver) |
+| `make solver` | modulator_dc at reltol 1e-5, 1e-6 and 1e-7, reset_release at -40 nA, and every modulator testbench of CI at the converged reltol 1e-6 (offset over 16 seeds at both settings), typical, outside CI (build/long/solver, converged, offset_share) |
+| `make overload-margin` | the overload testbench over 16 mismatch seeds at typical and with the sample node's parasitic raised by half at every corner, outside CI |
 | `make sweep` | the model's SNDR from -60 to 0 dBFS at every corner, outside CI (build/long/sweep_CORNER.csv and .png) |
 | `make cic` | the CIC's self-checking testbench against its Python reference, and its reset test |
 | `make flow` | the CIC through the kit's OpenROAD flow (sky130hd), timed at the slow and fast corners |
