@@ -450,7 +450,11 @@ whose peaks reach full scale makes the states run away: the overload
 detector sees a run of equal bits, raises OVL and clears both states for
 five periods, 36 times in 8192 periods, and the SNDR falls to 24 dB
 (Section 10, `make sweep`). The overload testbench on the transistors
-clears at the 52nd to 58th equal bit. The usable input range is therefore
+clears at the 52nd to 58th equal bit over the corners; over 16 mismatch
+seeds at typical at the 54th to 57th, and with the sample node's parasitic
+raised by half at the 48th to 51st (schematic, `make overload-margin`,
+outside CI). Every modulator testbench fails on a clear that no run of 42
+equal bits preceded. The usable input range is therefore
 ±90 nA, and the SNDR is highest at -3 to -4 dBFS.
 
 9 Wake-up and reset

@@ -6,8 +6,9 @@ HAZLO supply power and power-down current
 * AVDD, over the last 0.2 ms. EN, IREF and the sensor current then go to zero,
 * and the power-down current is I(AVDD) from 0.2 ms to 0.3 ms later, so it
 * sees the charge that the burst left behind. Before the burst, the operating
-* point with EN low gives the current of a part that powers up disabled; a
-* latch without a defined state draws microamps there.
+* point with EN low gives the current of a part that powers up disabled
+* (op_current_na, printed only: the comparator's decision latch has no
+* defined state there yet, note comparator_en_low).
 
 .include spice/hazlo_modulator.spice
 

@@ -57,6 +57,46 @@ times from the 1-2 ms window to the 5-6 ms one, while single 1 ms windows of
 the second stage scattered by about 30 % with the bit pattern. The
 attempts below were read with that earlier form.
 
+Testbench with the unfiltered drive
+-----------------------------------
+
+The testbench's form above drove each replica through a 50 us low-pass and
+so read the leakage at the mean voltage. The gap between a gate and its
+node steps by one to two U_T at every DAC edge, where the leakage is far
+from linear, so the real switch's mean current is not that. The replicas
+now follow the unfiltered voltages. Their current charges a copy of the
+gate's capacitance inside the probe, which the solver integrates with the
+formula with which it found the replica's displacement current, so the
+displacement part is exactly the change of the replica's own charge; the
+rate is the mean of that charge over the window's last millisecond less its
+mean over the first, over the 2 ms between them. Summing the sampled
+current instead (a scratch run of the known-answer case below over 0.1 to
+0.4 ms) read 0.155 V/s for a known 0.0224 V/s, and the first try of the
+unfiltered drive, with the rate as a B-source voltage, ran past the
+testbench's 60 minutes.
+
+A known-answer case runs beside the modulator: a lone replica whose gap is
+a square wave of plus and minus one U_T (29.57 mV at 70 C, 10 us period,
+node at 0.6 V, CLR at 0), against two replicas held at plus and minus one
+U_T, the kit's model at those two voltages. The held replicas carry -67.9
+and +112.6 fA, so the square wave must read their mean, +22.4 fA, and not
+the 0 fA of the mean voltage. The row qfg_drift_known holds the difference
+to 5 %. `signoff sim signoff/hazlo.toml qfg_drift --corner fast` on the
+committed cells (extracted loop filter) read:
+
+- known_error_pct -0.064 %; the earlier, filtered drive in the same case
+  reads -99.9 % (known_filtered_pct), that is the current at the mean gap;
+- G00 0.31 mV in 100 ms (0.89 nA at the input), G10B -0.04, G10O -0.24;
+  G20B -3.97, G20O -4.53, G21B -4.21, G21O -2.93; state-1 CMFB 0.01,
+  state-2 CMFB 1.65 mV; gmin's share of the worst pair 1.02 mV;
+- the worst pair over the window's halves 4.47 and 4.80 mV.
+
+Against the earlier form's figures in the CI run of commit 11e097b (G00 0.21
+mV, worst 4.11 mV; its cells differ only in the comparator's EN-low device
+and the overload latch's capacitors), the rectified leakage raises G00 by about half and the
+worst pair by about a tenth. The run took 15 minutes at fast, beside a
+few other runs.
+
 Cause
 -----
 

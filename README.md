@@ -224,10 +224,14 @@ attempts, "Offset shares") and the project's own qfg_drift row (note
 qfg_leakage). The stretch row of 60 dB SNDR is printed and not met. Of the
 faults that the review of the drawn loop filter found (E1 to E9, "HAZLO
 design review", Section 4), the solver's share of the densities is
-measured and the first integrator's growth is removed; the parts still to
-build stand in `signoff/pending` under keys of the project's own: the
-solver-share row and converged runs of the other modulator testbenches,
-the 16-seed leak print, reset_release at -40 nA in CI, the fourth offset
-attempt, the qfg_drift testbench's repair, the overload detector's latch,
-and the comparator's latch with EN low. CI takes longer than its aim of 60
-minutes.
+measured and held by the row solver_share, every modulator testbench has
+run at the converged setting at typical, the first integrator's growth is removed, the
+qfg_drift testbench reads the rectified leakage with a known-answer case,
+the overload latch holds 20 fF a node and every modulator testbench fails on
+a clear without a long run before it, and the comparator's decision latch
+is cleared while EN is low. The parts still to build stand in
+`signoff/pending` under keys of the project's own: the 16-seed leak print
+(the loop_filter testbench cannot read a seed), reset_release at -40 nA in
+CI, the fourth offset attempt, the two-switch fix on G00 and each pair's
+drift referred to the input, and the converged runs at the other corners.
+CI takes longer than its aim of 60 minutes.
