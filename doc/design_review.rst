@@ -339,9 +339,10 @@ shows it; signoff/pending lists the parts not built yet.
        coupling of each QFG gate to CLR, TIE and TIEB is broken out ("QFG
        input coupling of the drawn loop filter", Section 6); the review's
        sine runs on the extracted loop filter are in "Long runs of the
-       modulator", Section 4. The comparator's decision latch is cleared
-       while EN is low (note comparator_en_low), and the row powerdown_op
-       holds the supply current at the operating point with EN low.
+       modulator", Section 4. A device that clears the comparator's
+       decision latch while EN is low was built and taken out again, since
+       with it the loop_filter testbench's leak at +40 nA moved to -0.014
+       at fast (note comparator_en_low); the latch stays pending.
    * - E9
      - The overload detector's latch is flipped by the solver in ordinary
        operation at slow, -6 dBFS.

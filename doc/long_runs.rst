@@ -468,10 +468,12 @@ supply and stress been run at 1e-6.
 7 Every modulator testbench at the converged setting
 ----------------------------------------------------
 
-The cells of this section are the committed ones: the CMFB change of note
-first_integrator_leak, the comparator's decision latch cleared with EN low
-(note comparator_en_low) and the overload latch's capacitors (note
-overload_latch). All runs are at typical on the extracted loop filter,
+The cells of this section are those of commit c2b0437: the CMFB change of
+note first_integrator_leak, the overload latch's capacitors (note
+overload_latch), and the comparator's decision latch cleared with EN low
+(note comparator_en_low), a device since taken out again, so the committed
+comparator differs from these runs' by that device and its dummy, both off
+while EN is high. All runs are at typical on the extracted loop filter,
 through tb/solver.toml (`make solver`, second command) or, for the
 solver_share row, `signoff sim signoff/hazlo.toml solver_share --corner
 typical`; they shared the 8 cores with 10 to 15 other runs, so their wall

@@ -81,8 +81,10 @@ node at 0.6 V, CLR at 0), against two replicas held at plus and minus one
 U_T, the kit's model at those two voltages. The held replicas carry -67.9
 and +112.6 fA, so the square wave must read their mean, +22.4 fA, and not
 the 0 fA of the mean voltage. The row qfg_drift_known holds the difference
-to 5 %. `signoff sim signoff/hazlo.toml qfg_drift --corner fast` on the
-committed cells (extracted loop filter) read:
+to 5 %. `signoff sim signoff/hazlo.toml qfg_drift --corner fast`, and the
+CI run of commit c2b0437 with the same figures, read on the extracted loop
+filter (that commit's comparator still had the clearing device of note
+comparator_en_low, since taken out):
 
 - known_error_pct -0.064 %; the earlier, filtered drive in the same case
   reads -99.9 % (known_filtered_pct), that is the current at the mean gap;
@@ -94,8 +96,8 @@ committed cells (extracted loop filter) read:
 Against the earlier form's figures in the CI run of commit 11e097b (G00 0.21
 mV, worst 4.11 mV; its cells differ only in the comparator's EN-low device
 and the overload latch's capacitors), the rectified leakage raises G00 by about half and the
-worst pair by about a tenth. The run took 15 minutes at fast, beside a
-few other runs.
+worst pair by about a tenth. The `signoff sim` run took 15 minutes at
+fast, beside a few other runs.
 
 Cause
 -----

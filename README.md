@@ -228,9 +228,10 @@ measured and held by the row solver_share, every modulator testbench has
 run at the converged setting at typical, the first integrator's growth is removed, the
 qfg_drift testbench reads the rectified leakage with a known-answer case,
 the overload latch holds 20 fF a node and every modulator testbench fails on
-a clear without a long run before it, and the comparator's decision latch
-is cleared while EN is low. The parts still to build stand in
-`signoff/pending` under keys of the project's own: the 16-seed leak print
+a clear without a long run before it. The parts still to build stand in
+`signoff/pending` under keys of the project's own: the comparator's
+decision latch with EN low (a clearing device moved the loop_filter
+testbench's leak and was taken out again), the 16-seed leak print
 (the loop_filter testbench cannot read a seed), reset_release at -40 nA in
 CI, the fourth offset attempt, the two-switch fix on G00 and each pair's
 drift referred to the input, and the converged runs at the other corners.
