@@ -489,7 +489,7 @@ times are not comparable with each other.
      - -0.38 %FS, 0.669 ms, 0.041
      - +0.30 %FS, 0.679 ms, 0.035
    * - reset_release, +40 nA: DOUT low / forced high, delta
-     - not run on these cells outside CI
+     - CI of commit c2b0437: -0.44 / -0.36 %FS, +0.08 %FS
      - +0.31 / +0.37 %FS, +0.06 %FS
    * - reset_release, -40 nA: DOUT low / forced high, delta
      - not run on these cells
@@ -501,7 +501,7 @@ times are not comparable with each other.
      - at ngspice's default reltol (1e-3, CI's): -4.70 and +4.05 nA
      - the same within 0.0054 nA for every seed
    * - stress: longest run, wrong decisions, lowest IT node, detector periods
-     - CI of commit 11e097b: 25, 0, 0.313 V, 0
+     - CI of commit c2b0437: 25, 0, 0.313 V, 0
      - 25, 0, 0.313 V, 0
 
 The offset testbench has no comparator and runs at ngspice's default
@@ -513,9 +513,9 @@ solver_share figure come from one
 run of the solver_share testbench, which runs the +40 nA deck at both
 settings side by side: solver_share_pct = -0.68 %FS, inside the row's 1
 %FS. The supply row at 1e-4 is `signoff sim signoff/hazlo.toml supply
---corner typical` on the same cells. Every figure that does not rest on
-the floating gates' charge (power, the stress figures, the reset_release
-delta) moves by less than the rows' resolution between the two settings;
-the densities move by 0.68 %FS at +40 nA, which is why the docs quote them
-with the solver's share. The reset_release reference density at 1e-6,
+--corner typical` on the same cells. Between the two settings the power
+moves by 0.004 uW, the reset_release delta by 0.02 %FS and the stress
+figures not at all, while each density moves by about 0.7 %FS (the
+reset_release densities by 0.75 and 0.73 %FS at +40 nA), which is why the
+docs quote densities with the solver's share. The reset_release reference density at 1e-6,
 +0.31 %FS, agrees with modulator_dc's +0.30 %FS at the same setting.

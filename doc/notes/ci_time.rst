@@ -68,3 +68,12 @@ testbench at reltol 1e-5 and the rows reordered, took 5363 s (89
 minutes). Both miss the aim of 60 minutes: the modulator testbenches and
 the model's block testbenches at three corners come to more work than 8
 cores do in an hour at reltol 1e-4.
+
+The run of commit c2b0437 added the solver_share testbench (modulator_dc
+at +40 nA at reltol 1e-4 and 1e-6 side by side, typical). It took 4947 s
+(82 minutes) and peaked at 17.9 GB; it failed in the loop filter's
+configuration (note comparator_en_low). Its longest run was
+solver_share's run at 1e-6, 52 minutes, which signoff started about 20
+minutes in, after the testbenches of the specification's rows, so it ran
+beside the planted faults' runs near the end. That run alone keeps CI
+above about 75 minutes unless it starts first.
