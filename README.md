@@ -72,6 +72,17 @@ OpenROAD database. Rows of the specification come first, then rows of the
 project's own from the reviews. A row marked pending stands in
 signoff/pending with its reason.
 
+Since that run, the overload detector's latch has 20 fF a node, every
+modulator testbench fails on a clear without a long run before it, the
+qfg_drift testbench reads the rectified leakage (0.31 mV on G00, 4.53 mV
+worst, known-answer case within 0.064 %, CI run of commit c2b0437), and
+the row solver_share holds the solver's share of modulator_dc's density at
+typical (-0.68 %FS in the same run). The CI run of commit c2b0437 failed in
+the loop filter's configuration with a comparator device since taken out
+(note comparator_en_low); the CI run of the committed cells (commit
+a447989) had passed the loop filter's testbenches and was still running
+when this was written.
+
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
 | DC density error at +40 nA (modulator_dc) / -40 nA (modulator_dc_minus) | ±3 %FS | -0.42 / +0.24 %FS | -0.37 / +0.15 %FS | -0.22 / -0.08 %FS |
