@@ -77,3 +77,7 @@ solver_share's run at 1e-6, 52 minutes, which signoff started about 20
 minutes in, after the testbenches of the specification's rows, so it ran
 beside the planted faults' runs near the end. That run alone keeps CI
 above about 75 minutes unless it starts first.
+
+The run of commit a447989 (the same testbenches, the comparator's device
+taken out) passed in 5366 s (89 minutes), peak memory 16.5 GB; solver_share
+again started about 20 minutes in and was the longest run.

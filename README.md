@@ -54,51 +54,40 @@ high), after which the loop starts again.
 
 The figures below come from one CI run (`make test`: `signoff run` on
 signoff/hazlo.toml and signoff/hazlo_loop_filter.toml at once) on a clean
-clone of commit 11e097b with an empty HOME and nothing else running on the 8
-cores but the last 14 minutes of the CI run before it and, for about 30
-minutes, one stress run at slow. It took 89 minutes
-(5363 s), against an aim of 60 minutes; its longest run was the agreement testbench at typical, 30 minutes, and
-the machine's memory in use, sampled every 15 s, peaked at 15.4 GB of 23 GB
-(note ci_time gives the changes that brought CI down from 121 minutes).
+clone of commit a447989 with an empty HOME and nothing else running on the 8
+cores. It took 89 minutes (5366 s), against an aim of 60 minutes; its longest
+run was the solver_share testbench's run at reltol 1e-6, about an hour, started about 20 minutes in, and the machine's memory in use, sampled every 15 s,
+peaked at 16.5 GB of 23 GB (note ci_time).
 Every testbench of both configurations simulates the loop filter as drawn and
 extracted (capacitance only); the CMFB, comparator, DAC, bias block and
 overload detector are schematics with estimated wire loads. The modulator
-testbenches run at reltol 1e-4 (stress at 1e-5); the densities that they
-print differ from the converged ones (reltol 1e-6) by up to 0.8 %FS at
-typical ("Long runs of the modulator", Section 6). The model's rows come from
-the model, whose constants its block testbenches measured at the same corner
-on the extracted loop filter, and the CIC's from Icarus and the routed
-OpenROAD database. Rows of the specification come first, then rows of the
-project's own from the reviews. A row marked pending stands in
-signoff/pending with its reason.
-
-Since that run, the overload detector's latch has 20 fF a node, every
-modulator testbench fails on a clear without a long run before it, the
-qfg_drift testbench reads the rectified leakage (0.31 mV on G00, 4.53 mV
-worst, known-answer case within 0.064 %, CI run of commit c2b0437), and
-the row solver_share holds the solver's share of modulator_dc's density at
-typical (-0.68 %FS in the same run). The CI run of commit c2b0437 failed in
-the loop filter's configuration with a comparator device since taken out
-(note comparator_en_low); the CI run of the committed cells (commit
-a447989) had passed the loop filter's testbenches and was still running
-when this was written.
+testbenches run at reltol 1e-4 (stress at 1e-5); the row solver_share holds
+the difference of modulator_dc's density at +40 nA from the converged one
+(reltol 1e-6) at typical, and every modulator testbench has run at 1e-6 at
+typical outside CI ("Long runs of the modulator", Sections 6 and 7). The
+model's rows come from the model, whose constants its block testbenches
+measured at the same corner on the extracted loop filter, and the CIC's from
+Icarus and the routed OpenROAD database. Rows of the specification come
+first, then rows of the project's own from the reviews. A row marked pending
+stands in signoff/pending with its reason.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| DC density error at +40 nA (modulator_dc) / -40 nA (modulator_dc_minus) | ±3 %FS | -0.42 / +0.24 %FS | -0.37 / +0.15 %FS | -0.22 / -0.08 %FS |
+| DC density error at +40 nA (modulator_dc) / -40 nA (modulator_dc_minus) | ±3 %FS | -0.42 / +0.20 %FS | -0.33 / +0.13 %FS | -0.19 / -0.09 %FS |
 | Wake-up at +40 nA (modulator_dc) | ≤ 1.0 ms (stretch 0.8) | 0.679 ms | 0.679 ms | 0.679 ms |
-| Offset, mean ± 3 sigma of 16 seeds (offset) | ±8 nA | -8.97 to +7.22 nA (pending) | | |
-| Analog power at 1.8 V (supply) | ≤ 12 uW | 2.61 uW | | |
-| Power-down current at 70 C (supply) | ≤ 100 nA | | | 3.67 nA |
+| Offset, mean ± 3 sigma of 16 seeds (offset) | ±8 nA | -8.97 to +7.22 nA (pending) |  |  |
+| Analog power at 1.8 V (supply) | ≤ 12 uW | 2.61 uW |  |  |
+| Power-down current at 70 C (supply) | ≤ 100 nA |  |  | 3.67 nA |
 | CMFB overshoot, +20 % common-mode step (cmfb_step) | ≤ 10 % | 0.02 % | 0.01 % | 0.06 % |
 | SNDR at -3 dBFS, 8192-point Hann FFT (model) | ≥ 54 dB (stretch 60) | 58.46 dB | 57.77 dB | 59.56 dB |
-| Model less transistors, density at +40 nA / -40 nA (agreement) | ±1 %FS | +0.24 / -0.01 %FS | +0.31 / -0.12 %FS | -0.02 / +0.28 %FS |
-| Ideal model less transistors, printed beside it (agreement) | | +0.41 / -0.23 %FS | +0.36 / -0.15 %FS | +0.22 / +0.08 %FS |
-| CIC words unlike the reference, unknown bits after reset (cic_bench) | 0, 0 | 0, 0 | | |
-| CIC worst setup / hold slack of slow and fast, 5 % derate (cic_flow) | ≥ 0 ns | 7980.9 / 0.095 ns | | |
-| CIC routing violations (cic_flow) | 0 | 0 | | |
-| Density, DOUT forced high minus low during RST, +40 nA (reset_release) | ±1 %FS | +0.08 %FS | +0.15 %FS | +0.05 %FS |
-| Wake-up spread after wake-up (modulator_dc) | ≤ 0.045 | 0.042 | 0.041 | 0.040 |
+| Model less transistors, density at +40 nA / -40 nA (agreement) | ±1 %FS | +0.24 / +0.02 %FS | +0.28 / -0.10 %FS | -0.06 / +0.29 %FS |
+| Ideal model less transistors, printed beside it (agreement) |  | +0.41 / -0.19 %FS | +0.33 / -0.12 %FS | +0.18 / +0.10 %FS |
+| Solver's share: density at +40 nA at reltol 1e-4 less at 1e-6 (solver_share) | ±1 %FS | -0.70 %FS |  |  |
+| CIC words unlike the reference, unknown bits after reset (cic_bench) | 0, 0 | 0, 0 |  |  |
+| CIC worst setup / hold slack of slow and fast, 5 % derate (cic_flow) | ≥ 0 ns | 7980.9 / 0.095 ns |  |  |
+| CIC routing violations (cic_flow) | 0 | 0 |  |  |
+| Density, DOUT forced high minus low during RST, +40 nA (reset_release) | ±1 %FS | +0.04 %FS | +0.12 %FS | +0.08 %FS |
+| Wake-up spread after wake-up (modulator_dc) | ≤ 0.045 | 0.042 | 0.041 | 0.039 |
 | I_DAC against IREF (dac) | ±1.5 % | -0.25 % | -0.55 % | +0.05 % |
 | V(IREF) (dac) | ≤ 0.5 V | 0.40 V | 0.45 V | 0.33 V |
 | DAC-edge spread, 10 uV to 100 mV (comparator) | ≤ 5 ns | 0.10 ns | 0.10 ns | 0.13 ns |
@@ -111,31 +100,36 @@ when this was written.
 | V_S follower and boost amplifier overshoot (bias_steps) | ≤ 10 % | 0.43 % | 1.10 % | 0.41 % |
 | Overload clear at the Nth equal bit, ones / zeros (overload) | 42 to 80 | 56 / 56 | 52 / 52 | 58 / 58 |
 | Overload: false clears, periods of the clear (overload) | 0, 4 to 7 | 0, 5 | 0, 5 | 0, 5 |
-| QFG p - n drift in 100 ms at +40 nA (qfg_drift) | ≤ 0.2 mV | | | 4.11 mV (pending) |
+| QFG p - n drift in 100 ms at +40 nA (qfg_drift) | ≤ 0.2 mV |  |  | 4.32 mV (pending) |
+| qfg_drift on its known answer, square-wave gap of ±U_T (qfg_drift) | ±5 % |  |  | -0.064 % |
 | First-integrator overshoot after a pulse, 0 nA / +40 nA (loop_filter, loop_filter_40) | ≤ 10 % | 1.98 / 2.62 % | 2.63 / 2.25 % | 3.26 / 2.81 % |
 | First-integrator leak per period, 0 nA / +40 nA (loop_filter, loop_filter_40) | ±0.005 | +0.0002 / +0.0012 | -0.0012 / -0.0010 | +0.0006 / -0.0007 |
 | Doubled pulse against twice the single one (loop_filter) | ≤ 1 % | 0.01 % | 0.01 % | 0.22 % |
 | Input node time constant at 60 nA (lag) | ≤ 4 us | 2.84 us | 2.86 us | 3.08 us |
 
 The drawn loop filter measures 98978 um^2 with 4107 fF of extracted wiring.
-The offset row reads -8.97 to +7.22 nA and stays pending after three
-recorded attempts ("Offset shares"). The qfg_drift testbench reads the charge
-that each off reset switch moves, gmin included: 0.21 mV on the first stage
-(0.60 nA at the input) and up to 4.11 mV on the second, against 0.2 mV; note
-qfg_leakage gives the cause and three recorded attempts: the fix of two
-series switches with a replica brings G00 to 0.11 mV on a copy of the
-schematic, but the second stage needs a larger scale before it can take
-the fix, and the fix is not built yet.
+The offset row stays pending after three recorded attempts ("Offset
+shares"). The qfg_drift testbench reads the charge that each off reset
+switch moves, from replicas on the unfiltered voltages, gmin included:
+0.31 mV on the first stage (0.88 nA at the input) and up to 4.32 mV on the
+second, against 0.2 mV; on its known-answer case it reads the kit's mean
+current within 0.064 %. Note qfg_leakage gives the cause and three recorded
+attempts: the fix of two series switches with a replica brings G00 to 0.11
+mV on a copy of the schematic (read with the testbench's earlier form), but
+the second stage needs a larger scale before it can take the fix, and the
+fix is not built yet.
 
-The first integrator no longer grows by itself: the state-1 CMFB's cross
-inputs were trimmed so that its differential gain equals G10B's (note
-first_integrator_leak), which took the leak from -0.019 to within ±0.0013
-per period and the model's SNDR from 55.85 to 58.46 dB at typical. The
-model meets 54 dB at every corner and misses the stretch row of 60 dB by
-0.4 to 2.2 dB. The agreement row is met at every corner; against the
-converged transistor densities at typical (reltol 1e-6) the fitted model
-reads about -0.5 and +0.6 %FS ("Long runs of the modulator", Section 6). The
-four planted faults are caught: dac_source_width by dac_gain (+6.0 to +6.3 %), second_stage_units by sndr_typical (49.31 dB at typical), cic_comb_delay by cic_function (922 words unlike the reference) and input_unit_net by LVS.
+The first integrator holds its state (note first_integrator_leak): the leak
+is within ±0.0013 per period at every corner. The model meets 54 dB at every
+corner (58.46, 57.77 and 59.56 dB at typical, slow and fast) and
+misses the stretch row of 60 dB. The agreement row is met at every
+corner; in the same run the solver_share testbench read modulator_dc at
++40 nA at +0.29 %FS at the converged reltol 1e-6, and against that the
+fitted model reads -0.46 %FS ("Long runs of the modulator", Sections 6
+and 7). The four planted faults are caught: dac_source_width by dac_gain
+(+6.0 to +6.3 %), second_stage_units by sndr_typical (49.31 dB at
+typical), cic_comb_delay by cic_function (922 words unlike the reference)
+and input_unit_net by LVS.
 
 Outside CI, on the schematic with the cells before the CMFB change (`make
 sine`, third recorded attempt, reltol 1e-5), the modulator at -3 dBFS
