@@ -52,7 +52,8 @@ extracted loop filter, and derives every constant from their figures. Each
 run simulates everything it uses; nothing is shared between testbenches or
 runs. The table gives each constant, where it comes from and its value in
 the run `signoff sim signoff/hazlo.toml model --corner typical,slow,fast`
-on the committed cells (extracted loop filter, other blocks schematic).
+recorded in commit c6a163c, on its cells (extracted loop filter, other
+blocks schematic).
 
 .. list-table::
    :header-rows: 1
@@ -215,44 +216,69 @@ figures.
 
 The model's sndr_db is the SNDR of 8192 periods after 100 of wake-up, at
 -3 dBFS and 122.07 Hz, by the Hann FFT of tools/spectrum.tcl (bins 2 to 64,
-the tone in bins 9 to 11). It is printed with the noise on and, as
-sndr_quiet_db, with the noise off, which is the figure held against the
-transistor sine runs of `make sine` (schematic, no device noise, "Long runs
-of the modulator", Section 4).
+the tone in bins 9 to 11). It is printed with the noise on, which is the
+specification's row, and, as sndr_quiet_db, with the noise off, the figure
+to hold against the transistor sine runs of `make sine` (schematic, no
+device noise, "Long runs of the modulator", Section 4). The transistors'
+noise is added to their figure in power from the noise testbench's
+in-band noise against the 50 nA rms of the tone (Section 3).
 
 .. list-table::
    :header-rows: 1
+   :widths: 30 10 10 10 40
 
    * - Figure
      - Typical
      - Slow
      - Fast
-   * - Model, noise on (sndr_db)
-     - 55.85 dB
-     - 57.46 dB
-     - 57.91 dB
-   * - Model, noise off
-     - 56.09 dB
-     - 55.96 dB
-     - 59.75 dB
-   * - Model, noise off, HD3
-     - -57.9 dBc
-     - -58.0 dBc
-     - -66.7 dBc
-   * - Transistors, make sine
+     - Run
+   * - Model, noise on (sndr_db, the SNDR row)
+     - 58.46 dB
+     - 57.77 dB
+     - 59.56 dB
+     - CI run of commit 11e097b, its cells
+   * - Model, noise off (sndr_quiet_db)
+     - 59.80 dB
+     - 60.33 dB
+     - 62.52 dB
+     - the same
+   * - Transistors, no device noise
      - 58.78 dB
      - 59.03 dB
      - 58.77 dB
-   * - Model less transistors, noise off
-     - -2.7 dB
-     - -3.1 dB
-     - +1.0 dB
+     - `make sine`, third attempt, cells of commit b87f2c6
+   * - Transistors, HD3
+     - -59.8 dBc
+     - -61.2 dBc
+     - -60.2 dBc
+     - the same
+   * - Noise alone, 50 nA rms against the in-band noise
+     - 60.35 dB
+     - 60.10 dB
+     - 60.67 dB
+     - noise testbench, run recorded in commit c6a163c (Section 3)
+   * - Transistors with the noise added in power
+     - 56.49 dB
+     - 56.52 dB
+     - 56.61 dB
+     - the two rows above
+   * - Model, noise on, less the transistors with the noise
+     - +1.97 dB
+     - +1.25 dB
+     - +2.95 dB
+     -
 
-The model sits within 3 dB of the transistors at typical and fast and
-3.1 dB under them at slow. Both are limited by the third harmonic: the
-transistors read about -60 dBc at every corner, the model -58 dBc at
-typical and slow and -67 dBc at fast. One run is one trajectory, and its
-SNDR moves by 1 to 2 dB with small changes of the constants ("Realised loop
+The cells of commit c6a163c are those of commit b87f2c6, before the
+state-1 CMFB was trimmed (note first_integrator_leak); the model's run is
+on the cells after it, and no transistor sine run on those cells is
+recorded. With that difference, the model with its noise reads 1.3 to
+3.0 dB over the transistors with their noise, and about what the
+transistors read without any: the SNDR row states the part about 2 dB
+high, and the transistors with their noise hold the limit of 54 dB by
+2.5 dB or more. The model's noise lowers its own figure by 1.3 to 3.0 dB,
+where the noise testbench's noise added in power to the noise-off figure
+would lower it by 2.7 to 4.0 dB. One run is one trajectory, and its SNDR
+moves by 1 to 2 dB with small changes of the constants ("Realised loop
 filter", Section 3), so a difference of that size is not resolved.
 
 The first form of the model missed the cause of the distortion. With the G10
@@ -503,27 +529,26 @@ printed the same figures at every level and corner.
      - 24.31 (36 clears)
      - 24.56 (36 clears)
 
-The peak is 56.97 dB at -3 dBFS at typical, 57.90 dB at -4 dBFS at slow
-and 58.28 dB at -3 dBFS at fast. The sweep's -3 dBFS point is a sine of
-70.79 nA, and the sndr row's 70.711 nA (full scale over the square root of
-two); at typical the two read 56.97 and 55.85 dB, at slow 56.64 and
-57.46 dB, at fast 58.28 and 57.91 dB. An amplitude 0.1 % apart moves one
-8192-period run by up to 1.1 dB, which is the scatter of a single
-trajectory, so the sndr row's margin of 1.85 dB at typical is about one
-such scatter. Above -3 dBFS the SNDR falls as HD3 rises
-(-53 to -56 dBc at -1 dBFS), and at 0 dBFS, where the peaks of the sine
-reach the DAC current, the states run away and the overload detector
-clears the loop 36 times in the 8192 periods at every corner: the SNDR
-falls to 24 dB. No clear happens at -1 dBFS or below. Between -36 and
--6 dBFS the SNDR rises by 0.9 to 1.0 dB a dB; under -42 dBFS it falls more
-slowly than the level, and from -51 to -45 dBFS the third harmonic's bins
-read -10 to -20 dBc. At -48 dBFS at typical the spectrum holds a tone in
-bin 30, three times the signal's bin, 13 dB under the signal; the model's
-curvature (CURVE3) gives a third harmonic far under that at such a level,
-so the tone is the 1-bit quantiser's own pattern, which the model's noise,
-63 dB under full scale, does not break up. The SNDR is 3.4 to 4.2 dB at
--60 dBFS, so the dynamic range is a little over 60 dB; the specification
-asks for the SNDR at -3 dBFS alone, and the sweep is recorded, not judged.
+The peak is 56.97 dB at -3 dBFS at typical, 57.90 dB at -4 dBFS at slow and
+58.28 dB at -3 dBFS at fast. The sweep's -3 dBFS point is a sine of 70.79
+nA, and the sndr row's 70.711 nA (full scale over the square root of two);
+on the same cells the sndr row (CI run of commit a4a31b2) read 1.12 dB under
+the sweep's point at typical, 0.82 dB over it at slow and 0.37 dB under it
+at fast. An amplitude 0.1 % apart moves one 8192-period run by up to 1.1 dB,
+which is the scatter of a single trajectory. Above -3 dBFS the SNDR falls as
+HD3 rises (-53 to -56 dBc at -1 dBFS), and at 0 dBFS, where the peaks of the
+sine reach the DAC current, the states run away and the overload detector
+clears the loop 36 times in the 8192 periods at every corner: the SNDR falls
+to 24 dB. No clear happens at -1 dBFS or below. Between -36 and -6 dBFS the
+SNDR rises by 0.9 to 1.0 dB a dB; under -42 dBFS it falls more slowly than
+the level, and from -51 to -45 dBFS the third harmonic's bins read -10 to
+-20 dBc. At -48 dBFS at typical the spectrum holds a tone in bin 30, three
+times the signal's bin, 13 dB under the signal; the model's curvature
+(CURVE3) gives a third harmonic far under that at such a level, so the tone
+is the 1-bit quantiser's own pattern, which the model's noise, 63 dB under
+full scale, does not break up. The SNDR is 3.4 to 4.2 dB at -60 dBFS, so the
+dynamic range is a little over 60 dB; the specification asks for the SNDR at
+-3 dBFS alone, and the sweep is recorded, not judged.
 
 7 Planted fault of the model
 ----------------------------
@@ -546,19 +571,18 @@ row bounds a.
 8 After the CMFB change
 -----------------------
 
-The tables of Sections 2 to 7 come from the cells before the state-1
-CMFB's cross inputs were trimmed (note first_integrator_leak). In the CI
-run of commit 11e097b, on the committed cells, the model's block
-testbenches read LEAK +0.0001, -0.0013 and -0.0010 per period at typical,
-slow and fast (against -0.019 before), a of 2.96, 3.03 and 2.96 and an
-excess delay of 0.35, 0.33 and 0.37 T, and the model's SNDR at -3 dBFS
-rose to 58.46, 57.77 and 59.56 dB (59.80, 60.33 and 62.52 dB without its
-noise), with no overload clear; the stretch row of 60 dB is still missed.
-The agreement row read +0.24 / -0.01, +0.31 / -0.12 and -0.02 / +0.28
-%FS at +40 / -40 nA, the ideal model +0.41 / -0.23, +0.36 / -0.15 and
-+0.22 / +0.08 %FS. The planted fault second_stage_units is now judged on
-sndr_typical, the sndr row at the typical corner, so that it reruns the
-model at one corner; in the fault's run of the CI run of commit b2a2139 it
-read 49.31 dB at typical against 54 dB (22.26 dB before the CMFB change;
-the cause of the difference was not studied). `make sweep` was
-not run again on these cells.
+The tables of Sections 2, 3, 5, 6 and 7 come from the cells before the
+state-1 CMFB's cross inputs were trimmed (note first_integrator_leak);
+Section 4 gives the model's SNDR on the cells after it. In the CI run of
+commit 11e097b, on the committed cells, the model's block testbenches read
+LEAK +0.0001, -0.0013 and -0.0010 per period at typical, slow and fast
+(against -0.019 before), a of 2.96, 3.03 and 2.96 and an excess delay of
+0.35, 0.33 and 0.37 T, and the model's sine at -3 dBFS ran with no overload
+clear; the stretch row of 60 dB is still missed. The agreement row read
++0.24 / -0.01, +0.31 / -0.12 and -0.02 / +0.28 %FS at +40 / -40 nA, the
+ideal model +0.41 / -0.23, +0.36 / -0.15 and +0.22 / +0.08 %FS. The planted
+fault second_stage_units is now judged on sndr_typical, the sndr row at the
+typical corner, so that it reruns the model at one corner; in the fault's
+run of the CI run of commit b2a2139 it read 49.31 dB at typical against 54
+dB (22.26 dB before the CMFB change; the cause of the difference was not
+studied). `make sweep` was not run again on these cells.

@@ -120,14 +120,15 @@ the second stage needs a larger scale before it can take the fix, and the
 fix is not built yet.
 
 The first integrator holds its state (note first_integrator_leak): the leak
-is within ±0.0013 per period at every corner. The model meets 54 dB at every
-corner (58.46, 57.77 and 59.56 dB at typical, slow and fast) and
-misses the stretch row of 60 dB. The agreement row is met at every
-corner; in the same run the solver_share testbench read modulator_dc at
-+40 nA at +0.29 %FS at the converged reltol 1e-6, and against that the
-fitted model reads -0.46 %FS ("Long runs of the modulator", Sections 6
-and 7). The four planted faults are caught: dac_source_width by dac_gain
-(+6.0 to +6.3 %), second_stage_units by sndr_typical (49.31 dB at
+is within ±0.0013 per period at every corner. The model, with its noise,
+meets 54 dB at every corner (58.46, 57.77 and 59.56 dB at typical, slow and
+fast) and misses the stretch row of 60 dB; the SNDR row is the model's, and
+the transistors with their noise read about 2 dB less (below). The agreement
+row is met at every corner; in the same run the solver_share testbench read
+modulator_dc at +40 nA at +0.29 %FS at the converged reltol 1e-6, and
+against that the fitted model reads -0.46 %FS ("Long runs of the modulator",
+Sections 6 and 7). The four planted faults are caught: dac_source_width by
+dac_gain (+6.0 to +6.3 %), second_stage_units by sndr_typical (49.31 dB at
 typical), cic_comb_delay by cic_function (922 words unlike the reference)
 and input_unit_net by LVS.
 
@@ -135,10 +136,14 @@ Outside CI, on the schematic with the cells before the CMFB change (`make
 sine`, third recorded attempt, reltol 1e-5), the modulator at -3 dBFS
 reaches 58.78, 59.03 and 58.77 dB SNDR at typical, slow and fast over 8192
 periods, with no device noise in the transient, against the 54 dB that the
-specification asks of the model; HD3 is the largest spur at -60 dBc. "Long
-runs of the modulator" gives these runs, the ends of the input range
-(usable to ±90 nA), the wake-up margin and the solver settings, and "Blocks
-at the crossings of the ranges" the crossings.
+specification asks of the model; HD3 is the largest spur at -60 dBc. With
+the in-band noise that the noise testbench read on the same cells (48.0,
+49.4 and 46.3 pA rms, the model run recorded in commit c6a163c, "HAZLO
+real-number model", Section 3) added in power, the transistors come to 56.5,
+56.5 and 56.6 dB, 2.0, 1.3 and 3.0 dB under the model. "Long runs of the
+modulator" gives these runs, the ends of the input range (usable to ±90 nA),
+the wake-up margin and the solver settings, and "Blocks at the crossings of
+the ranges" the crossings.
 
 ## 3 Pins
 
