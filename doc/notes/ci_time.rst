@@ -81,3 +81,11 @@ above about 75 minutes unless it starts first.
 The run of commit a447989 (the same testbenches, the comparator's device
 taken out) passed in 5366 s (89 minutes), peak memory 16.5 GB; solver_share
 again started about 20 minutes in and was the longest run.
+
+The run of commit be3988d, whose change was to documents only, passed in
+8797 s (147 minutes) on a clean clone with an empty HOME; the
+specification's testbenches of signoff/hazlo.toml took 7769 s and the
+planted faults 1001 s, and solver_share's run at 1e-6 took about 95
+minutes against 52 before. Memory was not sampled. The netlists were those
+of commit a447989, so the longer time is the machine's, not the design's;
+no timing survey was run to show why.
