@@ -382,19 +382,19 @@ attempts ("Offset shares"), and the QFG drift row misses on the second stage,
 whose fix is analysed in note qfg_leakage. Both stand in signoff/pending.
 The stretch row of 60 dB SNDR is not met (57.77 to 59.56 dB). The SNDR row
 is the model's, with its noise, and the transistors with their noise read
-about 2 dB less.
-`make sine` on the schematic (cells of commit b87f2c6, before the CMFB
-change of note first_integrator_leak) reads 58.78, 59.03 and 58.77 dB at
-typical, slow and fast with no device noise in the transient ("Long runs of
-the modulator", Section 4); with the in-band noise that the noise testbench
-read on the same cells and extracted loop filter (48.0, 49.4 and 46.3 pA
-rms, the model run recorded in commit c6a163c, "HAZLO real-number model",
-Section 3) added in power, these come to 56.5, 56.5 and 56.6 dB, 2.0, 1.3
-and 3.0 dB under the model. The DC densities of CI are taken at reltol 1e-4;
-at typical the converged setting (reltol 1e-6, which reltol 1e-7 matched
-within 0.04 %FS on the cells before the CMFB change) reads +0.31 and -0.33
-%FS, 0.73 and 0.57 %FS from CI's figures, which is the solver's share of
-every density that CI prints ("Long runs of the modulator", Section 6).
+about 2 dB less. `make sine` on the schematic (cells of commit b87f2c6,
+before the CMFB change of note first_integrator_leak) reads 58.78, 59.03 and
+58.77 dB at typical, slow and fast with no device noise in the transient
+("Long runs of the modulator", Section 4); with the in-band noise that the
+noise testbench read on the same cells and extracted loop filter (48.0, 49.4
+and 46.3 pA rms, the model run recorded in commit c6a163c, "HAZLO
+real-number model", Section 3) added in power, these come to 56.5, 56.5 and
+56.6 dB, 2.0, 1.3 and 3.0 dB under the model. The DC densities of CI are
+taken at reltol 1e-4; at typical the converged setting (reltol 1e-6, which
+reltol 1e-7 matched within 0.04 %FS on the cells before the CMFB change)
+reads +0.31 and -0.33 %FS, 0.73 and 0.57 %FS from CI's figures, which is the
+solver's share of every density that CI prints ("Long runs of the
+modulator", Section 6).
 
 6 Power
 -------

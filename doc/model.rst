@@ -236,7 +236,7 @@ in-band noise against the 50 nA rms of the tone (Section 3).
      - 58.46 dB
      - 57.77 dB
      - 59.56 dB
-     - CI run of commit 11e097b, its cells
+     - CI run of commit 11e097b, its cells, constants from the extracted loop filter
    * - Model, noise off (sndr_quiet_db)
      - 59.80 dB
      - 60.33 dB
@@ -246,7 +246,7 @@ in-band noise against the 50 nA rms of the tone (Section 3).
      - 58.78 dB
      - 59.03 dB
      - 58.77 dB
-     - `make sine`, third attempt, cells of commit b87f2c6
+     - `make sine`, third attempt, schematic, cells of commit b87f2c6
    * - Transistors, HD3
      - -59.8 dBc
      - -61.2 dBc
@@ -256,7 +256,7 @@ in-band noise against the 50 nA rms of the tone (Section 3).
      - 60.35 dB
      - 60.10 dB
      - 60.67 dB
-     - noise testbench, run recorded in commit c6a163c (Section 3)
+     - noise testbench, extracted loop filter, run recorded in commit c6a163c (Section 3)
    * - Transistors with the noise added in power
      - 56.49 dB
      - 56.52 dB
