@@ -74,16 +74,18 @@ proc modulator_dc::main {arguments} {
     set sense [dict get $senses $sign]
     set ideal [dict get $ideals $sign]
 
-    # runs side by side: name, force, reltol
-    set plan [list zero 0 $reltol one 1 $reltol]
+    # runs side by side: name, force, reltol, niceness. The converged run is
+    # the longest of CI and starts first, so it runs at a raised priority to
+    # keep a whole core while the other benches share the rest.
+    set plan [list zero 0 $reltol 0 one 1 $reltol 0]
     if {$converged ne {} && [blocks::environment SIGNOFF_CORNER] eq $at} {
-        lappend plan converged 0 $converged
+        lappend plan converged 0 $converged -10
     }
     set runs {}
-    foreach {name force tolerance} $plan {
+    foreach {name force tolerance niceness} $plan {
         set run [file join $folder $name]
         lappend runs $name $run [blocks::start $run $deck $header $netlist \
-            [edits $sense $force $tolerance]]
+            [edits $sense $force $tolerance] $niceness]
     }
 
     # each run read as modulator_dc's post reads it: latches, clears, density
