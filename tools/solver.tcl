@@ -83,7 +83,7 @@ proc solver::main {arguments} {
 
     # one run a reltol, side by side
     set runs {}
-    foreach reltol $reltols suffix {a b} {
+    foreach reltol $reltols suffix [lrange {a b} 0 [llength $reltols]-1] {
         set run [file join $folder run_$suffix]
         lappend runs $suffix $run [blocks::start $run $deck $header $netlist \
             [list {*}$parameters {*}[edits $reltol]]]
