@@ -317,13 +317,13 @@ shows it; signoff/pending lists the parts not built yet.
        made.
    * - E6
      - The main job and CI take over 40 and 50 minutes.
-     - modulator_dc is one testbench a sign, reset_release runs its two
-       modulators as two runs, the loop_filter testbench is one an
-       operating point, and the model's largest block testbench runs
-       beside its small ones (note ci_time); `make` runs one modulator
-       beside the supply testbench. CI took 121 minutes before and
-       89 after (clean clone of commit 11e097b), against the aim of
-       60 (pending).
+     - One modulator a run, and each run serves every row that reads it:
+       modulator_dc holds the forced reset run and, at typical, the
+       converged run at raised priority, and the agreement testbench's
+       -40 nA run holds dc_density_minus; the loop_filter testbench is one
+       an operating point (note ci_time). `make` runs one modulator beside
+       the supply testbench. CI took 121 minutes, then 89, now MINUTES
+       (clean clone of commit COMMIT), against the aim of 60 (pending).
    * - E7
      - The overload detector's count rests on a 6.7 fF capacitor with no
        mismatch run.

@@ -89,3 +89,41 @@ planted faults 1001 s, and solver_share's run at 1e-6 took about 95
 minutes against 52 before. Memory was not sampled. The netlists were those
 of commit a447989, so the longer time is the machine's, not the design's;
 no timing survey was run to show why.
+
+Second fix
+----------
+
+A CI with a limit of 7200 s did not finish the run of commit be3988d
+either, so the run time was cut again. A timing survey at typical (`signoff
+sim` on a clean clone, up to 14 runs on the 8 cores) read: modulator_dc 13
+minutes; the agreement testbench 12 minutes with up to four runs at once;
+the model 12.6 minutes, of which its loop_filter testbench took 8, transfer
+4.7 and lag 2.2; stress 17 minutes at reltol 1e-5; qfg_drift at fast 17;
+loop_filter 9.6, loop_filter_40 10.7 and lag 2.3; the 16 offset seeds 3.9;
+supply 2.3; every other block testbench under 2 minutes. A 0.4 ms piece of
+modulator_dc took 78 s at reltol 1e-4 and 258 s at 1e-6, 70 % of it
+evaluating devices. About 290 of the 380 time points of a period fall
+within 0.5 us after the two clock edges, where the comparator, the overload
+detector and the DAC switch. A largest step of 1 or 10 us in place of 100
+ns removed 22 % of the time points of that piece but only 1 % of its time,
+because the points between the edges are cheap; a clock with smooth edges
+left the number of accepted points the same, and a larger itl4 changed no
+count. The solver's settings stay as they are.
+
+CI held eight modulator runs at typical and six at the other corners, where
+four a corner carry every row: modulator_dc, modulator_dc_minus, the two
+runs of reset_release, the agreement testbench's two and, at typical,
+solver_share's runs at 1e-4 and 1e-6. modulator_dc is now a command bench
+(tools/modulator_dc.tcl). Its runs of tb/modulator_dc.spice with DOUT low
+and with DOUT forced high during RST carry the rows dc_density, wakeup,
+wakeup_spread and reset_dout_state, and at typical a third run at reltol
+1e-6 beside them carries solver_share. The agreement testbench's run at -40
+nA, the same deck at -40 nA, carries dc_density_minus. Every row keeps its
+limits and corners. The forcing switch, open, is now in every modulator_dc
+run, which moved the densities at 1e-4 by up to 0.06 %FS.
+
+signoff starts modulator_dc first, and its converged run is the longest of
+CI. In a CI run with these changes and up to 17 ngspice runs on the 8 cores
+it had used 20 minutes of a core in its first 35, so it would have ended
+after every other testbench. It now runs at a raised priority (nice -10,
+where the user may set it), so that it keeps a whole core.
