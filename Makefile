@@ -53,20 +53,12 @@ doc/layout_loop_filter.png: build/layout/hazlo_loop_filter.gds layout/plot_layou
 
 # ------------------------------------------------------------------------------
 # Main job: the modulator at +40 nA at the typical corner (density error,
-# wake-up and power) with the supply testbench beside it, one modulator
-# each. CI's modulator_dc bench adds the forced reset run and, at typical,
-# the converged run; -40 nA is the agreement bench's, run by `make test`
+# wake-up and power) with the supply testbench beside it; -40 nA is
+# modulator_dc_minus, run by `make test`
 # ------------------------------------------------------------------------------
 
 main: netlist layout
-	@mkdir -p build/main
-	@signoff sim signoff/hazlo.toml supply --corner typical --out build/main/supply \
-	    > build/main/supply.log 2>&1 & supply=$$!; \
-	status=0; \
-	signoff sim tb/solver.toml dc_plus_r4 --corner typical --out build/main/modulator_dc || status=1; \
-	wait $$supply || status=1; \
-	cat build/main/supply.log; \
-	exit $$status
+	signoff sim signoff/hazlo.toml modulator_dc supply --corner typical -j 2
 
 # ------------------------------------------------------------------------------
 # Long runs outside CI, each corner on one thread in parallel
@@ -101,7 +93,7 @@ sweep: netlist layout
 	    cp build/long/sweep/spec/sweep/$$corner/sweep.png build/long/sweep_$$corner.png; \
 	done
 
-# modulator_dc at reltol 1e-5, 1e-6 and 1e-7, the forced reset at -40 nA, and
+# modulator_dc at reltol 1e-5, 1e-6 and 1e-7, reset_release at -40 nA, and
 # every modulator testbench of CI at the converged reltol of 1e-6 (offset
 # over its 16 seeds at CI's setting and at 1e-6), typical,
 # on the extracted loop filter; a 1e-7 run took 69 minutes on a loaded

@@ -40,9 +40,9 @@ The findings and their coverage are listed in the following table.
        released at the fall of RST and ties at the next rising CLK edge. The
        input tie is 4/0.15 so that the DAC current crossing it leaves no
        stored drop.
-     - modulator_dc's forced run at every corner (row reset_dout_state: DOUT
-       forced high during RST against DOUT low, within 1 %FS); its runs
-       also print INP, INN and every QFG gate at the fall of RST.
+     - reset_release testbench at every corner (row reset_dout_state: DOUT
+       forced high during RST against DOUT low, within 1 %FS), which also
+       prints INP, INN and every QFG gate at the fall of RST.
    * - R2
      - The offset budget reached the limit and left out the PMOS mirrors, the
        I_T sources and the I_B0 sources.
@@ -97,8 +97,8 @@ The findings and their coverage are listed in the following table.
      - NMOS state ties and holds cannot pass 1 V at the slow corner.
      - Minor
      - Transmission gates for every tie and hold.
-     - modulator_dc at the slow corner, whose runs print X1 and X2 at the
-       end of RST at every corner.
+     - modulator_dc at the slow corner; reset_release prints X1 and X2 at
+       the end of RST at every corner.
    * - R8
      - The QFG drift budget ignored gmin and junction leakage.
      - Minor
@@ -215,9 +215,8 @@ outside CI used the schematic of every cell.
      - The density code fails any period in which DOUT at the sampling edge
        differs from DOUT 0.5 us after the rising edge or from Q, with
        known-answer tests; every modulator testbench runs at reltol 1e-4.
-     - modulator_dc with its forced run, the agreement testbench's
-       transistor runs, supply and stress in CI; the two tolerances
-       compared in note comparator_numerics.
+     - modulator_dc, reset_release, supply and stress in CI; the two
+       tolerances compared in note comparator_numerics.
    * - D5
      - The wake-up figure sat at its structural floor and hid the margin.
      - The spread (peak distance of a 64-period mean from the density after
@@ -283,10 +282,10 @@ shows it; signoff/pending lists the parts not built yet.
        modulator", Section 6, runs of tb/solver.toml and the agreement
        testbench). CI runs at 1e-4, 0.81 %FS from the converged density at
        +40 nA, and the docs state that share. The row solver_share holds
-       that difference at typical in CI (modulator_dc's run at 1e-6 beside
-       its runs at 1e-4, within 1 %FS; -0.68 %FS in its first run), and
-       the forced reset runs at both signs, supply, stress and offset (16
-       seeds) have run at 1e-6 ("Long runs of the modulator", Section 7).
+       that difference at typical in CI (modulator_dc at 1e-4 and 1e-6 side
+       by side, within 1 %FS; -0.68 %FS in its first run), and
+       reset_release at both signs, supply, stress and offset (16 seeds)
+       have run at 1e-6 ("Long runs of the modulator", Section 7).
    * - E2
      - The qfg_drift testbench drives its replica switches through a
        low-pass, so it linearises a leak that the bit pattern rectifies.
@@ -317,13 +316,13 @@ shows it; signoff/pending lists the parts not built yet.
        made.
    * - E6
      - The main job and CI take over 40 and 50 minutes.
-     - One modulator a run, and each run serves every row that reads it:
-       modulator_dc holds the forced reset run and, at typical, the
-       converged run at raised priority, and the agreement testbench's
-       -40 nA run holds dc_density_minus; the loop_filter testbench is one
-       an operating point (note ci_time). `make` runs one modulator beside
-       the supply testbench. CI took 121 minutes, then 89, now MINUTES
-       (clean clone of commit COMMIT), against the aim of 60 (pending).
+     - modulator_dc is one testbench a sign, reset_release runs its two
+       modulators as two runs, the loop_filter testbench is one an
+       operating point, and the model's largest block testbench runs
+       beside its small ones (note ci_time); `make` runs one modulator
+       beside the supply testbench. CI took 121 minutes before and
+       89 after (clean clone of commit 11e097b), against the aim of
+       60 (pending).
    * - E7
      - The overload detector's count rests on a 6.7 fF capacitor with no
        mismatch run.
@@ -335,8 +334,8 @@ shows it; signoff/pending lists the parts not built yet.
      - Stale comments, reset_release at +40 nA only, the comparator's SR
        latch undefined with EN low, gate capacitance to the clocks not
        broken out.
-     - The three comments say what the circuit does; the forced reset run
-       at -40 nA runs outside CI (tb/solver.toml, pending for CI); the
+     - The three comments say what the circuit does; reset_release at
+       -40 nA runs outside CI (tb/solver.toml, pending for CI); the
        coupling of each QFG gate to CLR, TIE and TIEB is broken out ("QFG
        input coupling of the drawn loop filter", Section 6); the review's
        sine runs on the extracted loop filter are in "Long runs of the

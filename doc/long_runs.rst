@@ -390,10 +390,10 @@ converged setting is found.
 6 Solver settings and the floating gates' charge, converged runs
 ----------------------------------------------------------------
 
-Each modulator_dc run holds one modulator, at +40 nA or at -40 nA (the
-runs below used two decks of the time, one a sign, now one deck with its
-sense as a parameter). tools/solver.tcl runs the deck at either sign with
-only the reltol of its .option line changed and measures it as CI does; the benches of tb/solver.toml
+modulator_dc is now one testbench a sign, each run holding one modulator
+(tb/modulator_dc.spice at +40 nA and tb/modulator_dc_minus.spice at -40
+nA). tools/solver.tcl runs either deck with only the reltol of its .option
+line changed and measures it as CI does; the benches of tb/solver.toml
 (`make solver`) call it. The runs below are at typical on the extracted
 loop filter, on the cells before the CMFB change of note
 first_integrator_leak (commit 1061675's cells): the gear 1e-6 and 1e-7 runs
@@ -477,11 +477,7 @@ while EN is high. All runs are at typical on the extracted loop filter,
 through tb/solver.toml (`make solver`, second command) or, for the
 solver_share row, `signoff sim signoff/hazlo.toml solver_share --corner
 typical`; they shared the 8 cores with 10 to 15 other runs, so their wall
-times are not comparable with each other. The solver_share and
-reset_release testbenches of these runs are now runs of the modulator_dc
-bench (tools/modulator_dc.tcl, note ci_time), with the same deck and
-measurement; the +40 nA deck of that bench carries the forcing switch, open,
-in every run, which the modulator_dc runs of this section did not.
+times are not comparable with each other.
 
 .. list-table::
    :header-rows: 1

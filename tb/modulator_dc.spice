@@ -1,105 +1,65 @@
-HAZLO modulator at a DC input
+HAZLO modulator DC density and wake-up at +40 nA
 * ------------------------------------------------------------------------------
-* modulator_dc.spice   Modulator at a DC input from EN
+* modulator_dc.spice   Modulator at +40 nA from EN
 * ------------------------------------------------------------------------------
-* One modulator, the sensor current (sense) flowing from t = 0; EN, RST and
-* IREF rise together at 1 us. With force = 1 the bench holds the
-* comparator's output latch high while RST is high, so the DAC current
-* enters INN instead of INP during the reset. The forcing switch is there
-* in every run, open with force = 0, so a forced run differs from the
-* others only in its control. tools/modulator_dc.tcl sets sense and force.
+* One modulator; tb/modulator_dc_minus.spice is the same bench at -40 nA.
+* They are two testbenches, not two modulators in one deck, so that each
+* run holds one modulator and the two signs run side by side. The sensor
+* current flows from t = 0, and EN, RST and IREF rise together at 1 us.
 
 .include spice/hazlo_modulator.spice
-
-.param sense=40n force=0
 
 * ------------------------------------------------------------------------------
 * Supplies and controls
 * ------------------------------------------------------------------------------
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {vdd}
+vavdd_pos avdd_pos 0 {vdd}
+vdvdd     dvdd     0 {vdd}
 
 vclk clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
 ven  en_src  0 pwl(0 0 1u 0 1.005u {vdd})
 vrst rst_src 0 pwl(0 0 1u 0 1.005u {vdd} 51u {vdd} 51.005u 0)
 
-rclk clk_src clk 1k
-ren  en_src  en  1k
-rrst rst_src rst 1k
-
 * ------------------------------------------------------------------------------
-* Modulator
+* Modulator at +40 nA
 * ------------------------------------------------------------------------------
-isp 0 inp {sense/2}
-isn inn 0 {sense/2}
-rsp inp 0 1g
-rsn inn 0 1g
-csp inp 0 0.25p
-csn inn 0 0.25p
+rclk_pos clk_src clk_pos 1k
+ren_pos  en_src  en_pos  1k
+rrst_pos rst_src rst_pos 1k
 
-iref 0 iref pwl(0 0 1u 0 1.005u 100n)
-rref iref 0 1g
-cref iref 0 1p
+isp_pos 0 inp_pos 20n
+isn_pos inn_pos 0 20n
+rsp_pos inp_pos 0 1g
+rsn_pos inn_pos 0 1g
+csp_pos inp_pos 0 0.25p
+csn_pos inn_pos 0 0.25p
 
-xdut avdd 0 inp inn iref clk en rst dout ovl hazlo_modulator
-xload 0 dout 0 0 dvdd dvdd qload sky130_fd_sc_hd__dfxtp_1
-cdout dout 0 20f
+iref_pos 0 iref_pos pwl(0 0 1u 0 1.005u 100n)
+rref_pos iref_pos 0 1g
+cref_pos iref_pos 0 1p
 
-* bench-only force on the output latch while RST is high and force = 1
-vforce force_high 0 {vdd}
-eforce force_ctl 0 rst_src 0 {force}
-sforce xdut.xcmp.bit force_high force_ctl 0 swforce
-.model swforce sw(vt={vdd/2} vh=0.01 ron=100 roff=1e15)
+xpos avdd_pos 0 inp_pos inn_pos iref_pos clk_pos en_pos rst_pos dout_pos ovl_pos hazlo_modulator
+xload_pos 0 dout_pos 0 0 dvdd dvdd qload_pos sky130_fd_sc_hd__dfxtp_1
+cdout_pos dout_pos 0 20f
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 * At the default reltol the solver now and then resolves the comparator's
 * regeneration the wrong way (once with 59 mV at its input), so the
-* modulator testbenches run ten times tighter.
+* modulator benches run ten times tighter.
 .option method=gear klu reltol=1e-4
 .control
 set num_threads=1
 set numdgt=12
-save v(clk) v(dout) v(xdut.q) v(ovl) i(vavdd) v(avdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(inp) v(inn)
-save v(xdut.xlf.g00p) v(xdut.xlf.g00n) v(xdut.xlf.g10bp) v(xdut.xlf.g10bn) v(xdut.xlf.g10op) v(xdut.xlf.g10on) v(xdut.xlf.g20bp) v(xdut.xlf.g20bn) v(xdut.xlf.g20op) v(xdut.xlf.g20on) v(xdut.xlf.g21bp) v(xdut.xlf.g21bn) v(xdut.xlf.g21op) v(xdut.xlf.g21on) v(xdut.xcmfb.gc1b) v(xdut.xcmfb.gc1p) v(xdut.xcmfb.gc1n) v(xdut.xcmfb.gc2b) v(xdut.xcmfb.gc2p) v(xdut.xcmfb.gc2n)
+save v(clk_pos) v(dout_pos) v(xpos.q) v(ovl_pos) i(vavdd_pos) v(avdd_pos)
 tran 100n 3.665m
-meas tran supply avg i(vavdd) from=2.665m to=3.665m
-meas tran vdd_run avg v(avdd) from=2.665m to=3.665m
-let run_power_uw = 1e6 * vdd_run * (100n - supply)
+meas tran supply_pos avg i(vavdd_pos) from=2.665m to=3.665m
+meas tran vdd_pos avg v(avdd_pos) from=2.665m to=3.665m
+let run_power_uw = 1e6 * vdd_pos * (100n - supply_pos)
 echo "run_power_uw = $&run_power_uw"
-
-* input nodes and QFG gates at the fall of RST
-meas tran release_inp_v find v(inp) at=51u
-meas tran release_inn_v find v(inn) at=51u
-meas tran release_g00p_v find v(xdut.xlf.g00p) at=51u
-meas tran release_g00n_v find v(xdut.xlf.g00n) at=51u
-meas tran release_g10bp_v find v(xdut.xlf.g10bp) at=51u
-meas tran release_g10bn_v find v(xdut.xlf.g10bn) at=51u
-meas tran release_g10op_v find v(xdut.xlf.g10op) at=51u
-meas tran release_g10on_v find v(xdut.xlf.g10on) at=51u
-meas tran release_g20bp_v find v(xdut.xlf.g20bp) at=51u
-meas tran release_g20bn_v find v(xdut.xlf.g20bn) at=51u
-meas tran release_g20op_v find v(xdut.xlf.g20op) at=51u
-meas tran release_g20on_v find v(xdut.xlf.g20on) at=51u
-meas tran release_g21bp_v find v(xdut.xlf.g21bp) at=51u
-meas tran release_g21bn_v find v(xdut.xlf.g21bn) at=51u
-meas tran release_g21op_v find v(xdut.xlf.g21op) at=51u
-meas tran release_g21on_v find v(xdut.xlf.g21on) at=51u
-meas tran release_gc1b_v find v(xdut.xcmfb.gc1b) at=51u
-meas tran release_gc1p_v find v(xdut.xcmfb.gc1p) at=51u
-meas tran release_gc1n_v find v(xdut.xcmfb.gc1n) at=51u
-meas tran release_gc2b_v find v(xdut.xcmfb.gc2b) at=51u
-meas tran release_gc2p_v find v(xdut.xcmfb.gc2p) at=51u
-meas tran release_gc2n_v find v(xdut.xcmfb.gc2n) at=51u
-* states at the end of RST
-meas tran release_x1p_v find v(xdut.x1p) at=51u
-meas tran release_x1n_v find v(xdut.x1n) at=51u
-meas tran release_x2p_v find v(xdut.x2p) at=51u
-meas tran release_x2n_v find v(xdut.x2n) at=51u
 set wr_singlescale
 set wr_vecnames
-wrdata stream.txt v(clk) v(dout) v(xdut.q) v(ovl)
+wrdata stream.txt v(clk_pos) v(dout_pos) v(xpos.q) v(ovl_pos)
 .endc
 
 .end

@@ -43,14 +43,13 @@ proc agreement::main {} {
     set netlist [blocks::environment SIGNOFF_NETLIST]
     set vdd     [blocks::environment SIGNOFF_VDD]
 
-    # the transistors: modulator_dc at each sign, side by side and beside
-    # the block testbenches and the model runs
+    # the transistors: modulator_dc and modulator_dc_minus as they stand,
+    # side by side and beside the block testbenches and the model runs
     set runs {}
-    set deck [file join $model::root tb modulator_dc.spice]
-    foreach sign {pos neg} sense {40n -40n} {
+    foreach sign {pos neg} name {modulator_dc modulator_dc_minus} {
         set run [file join $folder transistors_$sign]
-        set edits [list {^\.param sense=40n force=0$} ".param sense=$sense force=0"]
-        lappend runs $sign $run $deck [blocks::start $run $deck $header $netlist $edits]
+        set deck [file join $model::root tb $name.spice]
+        lappend runs $sign $run $deck [blocks::start $run $deck $header $netlist]
     }
     if {[catch {model_side $folder} models options]} {
         foreach {sign run deck pid} $runs {
@@ -68,10 +67,10 @@ proc agreement::main {} {
     }
     foreach level $levels sign {pos neg} {
         set run [file join $folder transistors_$sign]
-        set ys [stream [file join $run stream.txt] v(clk) v(dout) $vdd v(xdut.q) v(ovl)]
+        set ys [stream [file join $run stream.txt] v(clk_$sign) v(dout_$sign) $vdd v(x$sign.q) \
+            v(ovl_$sign)]
         set seen [bitstream::density $ys]
         set tag [expr {$level > 0 ? "plus" : "minus"}]
-        puts [format "transistor_error_%s_pct = %.4f" $tag [expr {100.0 * ($seen - $level / 100e-9)}]]
         set fitted [dict get $models $level fitted]
         set ideal [dict get $models $level ideal]
         puts [format "transistor_density_%s = %.5f" $tag $seen]

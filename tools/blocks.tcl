@@ -78,21 +78,15 @@ proc blocks::simulate {folder deck header netlist {edits {}} {expected {}}} {
 
 # Starts one deck in folder in the background, on one thread like every
 # run, and returns the id of its shell; finish waits for it. A run writes
-# its exit status to the file status when it ends. A negative niceness
-# raises the run's priority where the user may, and is otherwise left at
-# nice's warning in run.log.
-proc blocks::start {folder deck header netlist {edits {}} {niceness 0}} {
+# its exit status to the file status when it ends.
+proc blocks::start {folder deck header netlist {edits {}}} {
     file mkdir $folder
     file delete [file join $folder status]
     set path [file join $folder run.sp]
     set channel [open $path w]
     puts $channel [compose $deck $header $netlist $edits]
     close $channel
-    set command "ngspice -b run.sp"
-    if {$niceness != 0} {
-        set command "nice -n $niceness $command"
-    }
-    return [exec sh -c "cd '$folder' && { $command > run.log 2>&1; echo \$? > status; }" &]
+    return [exec sh -c "cd '$folder' && { ngspice -b run.sp > run.log 2>&1; echo \$? > status; }" &]
 }
 
 # Ends a run that start began and that a failure elsewhere left unread:

@@ -73,9 +73,9 @@ proc datasheet_plots::dc_error {run png} {
     set points [file join $scratch transistors.dat]
     set channel [open $points w]
     foreach corner $corners {
-        foreach bench {modulator_dc agreement} name {zero transistors_neg} level {40 -40} {
-            set wave [read_wave [run_file $run $bench $corner [file join $name stream.txt]]]
-            set samples [sample $wave v(clk) v(dout) [vdd_of $corner] 1e-6 $::bitstream::periods]
+        foreach bench {modulator_dc modulator_dc_minus} sign {pos neg} level {40 -40} {
+            set wave [read_wave [run_file $run $bench $corner stream.txt]]
+            set samples [sample $wave v(clk_$sign) v(dout_$sign) [vdd_of $corner] 1e-6 $::bitstream::periods]
             set density [density [lmap sample $samples {lindex $sample 1}]]
             puts $channel [format "%d,%.4f" $level [expr {100.0 * ($density - $level / 100.0)}]]
         }
@@ -106,8 +106,8 @@ proc datasheet_plots::vdd_of {corner} {
 
 # 64-period running mean of the +40 nA modulator from EN, typical
 proc datasheet_plots::wakeup {run png} {
-    set wave [read_wave [run_file $run modulator_dc typical [file join zero stream.txt]]]
-    set samples [sample $wave v(clk) v(dout) 1.8 1e-6 $::bitstream::periods]
+    set wave [read_wave [run_file $run modulator_dc typical stream.txt]]
+    set samples [sample $wave v(clk_pos) v(dout_pos) 1.8 1e-6 $::bitstream::periods]
     set ys [lmap sample $samples {lindex $sample 1}]
     set final [density $ys]
     set high [expr {$final + $::bitstream::band}]

@@ -4,8 +4,8 @@
 # Command bench: a testbench of signoff/hazlo.toml as CI runs it, with only
 # the reltol of its .option line changed, measured by the same tool with the
 # same arguments. The runs that look for the tolerance at which the figures
-# converge ("Long runs of the modulator") are made with it; the forced
-# reset runs take their reltol from tools/modulator_dc.tcl.
+# converge ("Long runs of the modulator") are made with it; reset_release
+# takes its reltol itself (tools/reset_release.tcl).
 #
 # With a second reltol, the testbench runs at both side by side, each
 # figure is printed with the suffix _a (first) or _b (second), and
@@ -22,36 +22,31 @@ source [file join $here blocks.tcl]
 
 namespace eval solver {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    # deck, tool, the tool's arguments after the file that the deck writes,
-    # as signoff/hazlo.toml has them, and the deck's parameters; offset
-    # prints its figures itself
+    # deck, tool, and the tool's arguments after the file that the deck
+    # writes, as signoff/hazlo.toml has them; offset prints its figures itself
     variable benches {
         plus {
             modulator_dc bitstream.tcl stream.txt
-            {-clock v(clk) -dout v(dout) -q v(xdut.q) -ideal 0.4 -enable 1e-6 -wakeup
-                -overload v(ovl)}
-            {}
+            {-clock v(clk_pos) -dout v(dout_pos) -q v(xpos.q) -ideal 0.4 -enable 1e-6 -wakeup
+                -overload v(ovl_pos)}
         }
         minus {
-            modulator_dc bitstream.tcl stream.txt
-            {-clock v(clk) -dout v(dout) -q v(xdut.q) -ideal -0.4 -enable 1e-6
-                -overload v(ovl)}
-            {{^\.param sense=40n force=0$} {.param sense=-40n force=0}}
+            modulator_dc_minus bitstream.tcl stream.txt
+            {-clock v(clk_neg) -dout v(dout_neg) -q v(xneg.q) -ideal -0.4 -enable 1e-6
+                -overload v(ovl_neg)}
         }
         supply {
             supply bitstream.tcl stream.txt
             {-dout v(dout) -q v(xdut.q) -ideal check -periods 59 -enable 1e-6 -overload v(ovl)}
-            {}
         }
         offset {
-            offset {} {} {} {}
+            offset {} {} {}
         }
         stress {
             stress stress.tcl stress.txt
             {-periods 329 -start 0.3e-3 -x1 {v(xdut.x1p) v(xdut.x1n)} -x2 {v(xdut.x2p) v(xdut.x2n)}
                 -headroom {v(xdut.it10p) v(xdut.it10n) v(xdut.it20p) v(xdut.it20n) v(xdut.it21p)
                     v(xdut.it21n)} -overload v(ovl)}
-            {}
         }
     }
 }
@@ -75,7 +70,7 @@ proc solver::main {arguments} {
             error "not a reltol: $reltol"
         }
     }
-    lassign [dict get $benches $bench] name tool file options parameters
+    lassign [dict get $benches $bench] name tool file options
     set folder  [blocks::environment SIGNOFF_DIR]
     set header  [blocks::environment SIGNOFF_HEADER]
     set netlist [blocks::environment SIGNOFF_NETLIST]
@@ -85,8 +80,7 @@ proc solver::main {arguments} {
     set runs {}
     foreach reltol $reltols suffix [lrange {a b} 0 [llength $reltols]-1] {
         set run [file join $folder run_$suffix]
-        lappend runs $suffix $run [blocks::start $run $deck $header $netlist \
-            [list {*}$parameters {*}[edits $reltol]]]
+        lappend runs $suffix $run [blocks::start $run $deck $header $netlist [edits $reltol]]
     }
     set results [dict create]
     foreach {suffix run pid} $runs {

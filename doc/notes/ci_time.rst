@@ -90,40 +90,50 @@ minutes against 52 before. Memory was not sampled. The netlists were those
 of commit a447989, so the longer time is the machine's, not the design's;
 no timing survey was run to show why.
 
-Second fix
-----------
+Two attempts after the run of commit be3988d
+--------------------------------------------
 
 A CI with a limit of 7200 s did not finish the run of commit be3988d
-either, so the run time was cut again. A timing survey at typical (`signoff
-sim` on a clean clone, up to 14 runs on the 8 cores) read: modulator_dc 13
-minutes; the agreement testbench 12 minutes with up to four runs at once;
-the model 12.6 minutes, of which its loop_filter testbench took 8, transfer
-4.7 and lag 2.2; stress 17 minutes at reltol 1e-5; qfg_drift at fast 17;
-loop_filter 9.6, loop_filter_40 10.7 and lag 2.3; the 16 offset seeds 3.9;
-supply 2.3; every other block testbench under 2 minutes. A 0.4 ms piece of
-modulator_dc took 78 s at reltol 1e-4 and 258 s at 1e-6, 70 % of it
-evaluating devices. About 290 of the 380 time points of a period fall
-within 0.5 us after the two clock edges, where the comparator, the overload
-detector and the DAC switch. A largest step of 1 or 10 us in place of 100
-ns removed 22 % of the time points of that piece but only 1 % of its time,
-because the points between the edges are cheap; a clock with smooth edges
-left the number of accepted points the same, and a larger itl4 changed no
-count. The solver's settings stay as they are.
+either. A timing survey at typical (`signoff sim` on a clean clone, up to 14
+runs on the 8 cores) read: modulator_dc 13 minutes; the agreement
+testbench 12 minutes with up to four runs at once; the model 12.6 minutes,
+of which its loop_filter testbench took 8, transfer 4.7 and lag 2.2; stress
+17 minutes at reltol 1e-5; qfg_drift at fast 17; loop_filter 9.6,
+loop_filter_40 10.7 and lag 2.3; the 16 offset seeds 3.9; supply 2.3; every
+other block testbench under 2 minutes. A 0.4 ms piece of modulator_dc took
+78 s at reltol 1e-4 and 258 s at 1e-6, 70 % of it evaluating devices. About
+290 of the 380 time points of a period fall within 0.5 us after the two
+clock edges, where the comparator, the overload detector and the DAC
+switch. A largest step of 1 or 10 us in place of 100 ns removed 22 % of the
+time points of that piece but only 1 % of its time, because the points
+between the edges are cheap; a clock with smooth edges left the number of
+accepted points the same, and a larger itl4 changed no count. The solver's
+settings were left as they are.
 
-CI held eight modulator runs at typical and six at the other corners, where
-four a corner carry every row: modulator_dc, modulator_dc_minus, the two
-runs of reset_release, the agreement testbench's two and, at typical,
-solver_share's runs at 1e-4 and 1e-6. modulator_dc is now a command bench
-(tools/modulator_dc.tcl). Its runs of tb/modulator_dc.spice with DOUT low
-and with DOUT forced high during RST carry the rows dc_density, wakeup,
-wakeup_spread and reset_dout_state, and at typical a third run at reltol
-1e-6 beside them carries solver_share. The agreement testbench's run at -40
-nA, the same deck at -40 nA, carries dc_density_minus. Every row keeps its
-limits and corners. The forcing switch, open, is now in every modulator_dc
-run, which moved the densities at 1e-4 by up to 0.06 %FS.
+The first attempt (commits 8864450 and 37ec4a1) let each modulator run
+serve every row that reads it. modulator_dc became a command bench running
+the reset_release deck with DOUT low and forced high, and at typical a
+third run at reltol 1e-6 at raised priority (nice -10); the agreement
+testbench's -40 nA run held dc_density_minus. That removed two modulator
+runs at each corner and one more at typical, with every row at its limits
+and corners. Its CI run (clean clone, empty HOME) was stopped at 74 minutes:
+the converged run had kept a core and ended, but signoff starts testbenches
+in the order of the rows that read them, so the stress testbench started 38
+to 61 minutes in, and at fast it was still running alone at 74 minutes.
 
-signoff starts modulator_dc first, and its converged run is the longest of
-CI. In a CI run with these changes and up to 17 ngspice runs on the 8 cores
-it had used 20 minutes of a core in its first 35, so it would have ended
-after every other testbench. It now runs at a raised priority (nice -10,
-where the user may set it), so that it keeps a whole core.
+The second attempt (commit 4c74f1f) also started the stress and qfg_drift
+testbenches inside modulator_dc, so that every long run began in the first
+minute. Its CI run (commit 4c74f1f, clean clone, empty HOME) had 20
+ngspice runs on the 8 cores for most of its first hour. A model testbench
+then took 35 to 42 minutes against 12.6 alone, the agreement testbenches
+started 42 to 56 minutes in, and each stress run had used 36 minutes of a
+core at 84 minutes against about 17 alone, with the small block
+testbenches and the planted faults still to run; that is over 100 minutes.
+
+The runs slow each other down: with about 20 runs on the 8 cores a stress
+run used about twice the core time that it used alone, so starting more
+runs at once cost more than the runs that the first attempt removed. Both
+attempts were taken back, and the testbenches are those of commit a447989
+again, whose CI run took 89 minutes. tools/solver.tcl keeps the fix found
+on the way: with one reltol it had also started a second run whose
+.option line read 'reltol=', which ngspice answers with an error.

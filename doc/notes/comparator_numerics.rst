@@ -35,9 +35,9 @@ the comparator is kept.
 Fix
 ---
 
-Every testbench that runs the modulator (modulator_dc with its forced reset
-run, the agreement testbench's transistor runs, supply, stress and the long
-sine run) uses reltol = 1e-4, which costs about 1.6 times the run time. The stress testbench counts the periods whose bit is not the
+Every testbench that runs the modulator (modulator_dc, reset_release, supply,
+stress and the long sine run) uses reltol = 1e-4, which costs about 1.6 times
+the run time. The stress testbench counts the periods whose bit is not the
 sign of X2P - X2N at the rising edge (when it exceeds 2 mV), and the row
 stress_decisions holds that count at zero. The density testbenches also check
 that DOUT at the sampling edge equals DOUT 0.5 us after the rising edge and

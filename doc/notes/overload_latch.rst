@@ -40,15 +40,15 @@ Fix
   typical).
 - Every modulator testbench now fails on a clear that no run of at least 42
   equal bits preceded: tools/bitstream.tcl reads OVL at each sampling edge
-  (option -overload, used by the runs of modulator_dc, supply, the
-  agreement testbench's transistor runs and the long runs), and
-  tools/stress.tcl and tools/spectrum.tcl do the same for the stress, burst
-  and sine testbenches. The known-answer cases in tests/tools.tcl put a
-  clear after 42 equal bits (passes), after 41 (the record fails), after
-  alternating bits, from the first edge, and with OVL between the logic
-  levels. modulator_dc, supply, the long runs' density records and the sine
-  testbench print how often the detector acted (clears), so `make sine`
-  prints it for every corner;
+  (option -overload, used by modulator_dc, modulator_dc_minus, supply,
+  reset_release, the agreement testbench's transistor runs and the long
+  runs), and tools/stress.tcl and tools/spectrum.tcl do the same for the
+  stress, burst and sine testbenches. The known-answer cases in
+  tests/tools.tcl put a clear after 42 equal bits (passes), after 41 (the
+  record fails), after alternating bits, from the first edge, and with OVL
+  between the logic levels. modulator_dc, modulator_dc_minus, supply,
+  the long runs' density records and the sine testbench print how often
+  the detector acted (clears), so `make sine` prints it for every corner;
   the stress testbench prints its periods with OVL high (row
   stress_overload, zero).
 

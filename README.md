@@ -201,7 +201,7 @@ The make targets are listed below.
 | `make range` | +90 nA, -90 nA and the +150 nA burst at typical and slow, outside CI |
 | `make margin` | +39 nA and +41 nA at every corner and 1100 periods at +40 nA, outside CI |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, outside CI |
-| `make solver` | modulator_dc at reltol 1e-5, 1e-6 and 1e-7, the forced reset run at -40 nA, and every modulator testbench of CI at the converged reltol 1e-6 (offset over 16 seeds at both settings), typical, outside CI (build/long/solver, converged, offset_share) |
+| `make solver` | modulator_dc at reltol 1e-5, 1e-6 and 1e-7, reset_release at -40 nA, and every modulator testbench of CI at the converged reltol 1e-6 (offset over 16 seeds at both settings), typical, outside CI (build/long/solver, converged, offset_share) |
 | `make overload-margin` | the overload testbench over 16 mismatch seeds at typical and with the sample node's parasitic raised by half at every corner, outside CI |
 | `make sweep` | the model's SNDR from -60 to 0 dBFS at every corner, outside CI (build/long/sweep_CORNER.csv and .png) |
 | `make cic` | the CIC's self-checking testbench against its Python reference, and its reset test |
@@ -234,8 +234,7 @@ attempts, "Offset shares") and the project's own qfg_drift row (note
 qfg_leakage). The stretch row of 60 dB SNDR is printed and not met. Of the
 faults that the review of the drawn loop filter found (E1 to E9, "HAZLO
 design review", Section 4), the solver's share of the densities is
-measured and held by the row solver_share (a run of the modulator_dc
-bench at typical), every modulator testbench has
+measured and held by the row solver_share, every modulator testbench has
 run at the converged setting at typical, the first integrator's growth is removed, the
 qfg_drift testbench reads the rectified leakage with a known-answer case,
 the overload latch holds 20 fF a node and every modulator testbench fails on
@@ -243,7 +242,7 @@ a clear without a long run before it. The parts still to build stand in
 `signoff/pending` under keys of the project's own: the comparator's
 decision latch with EN low (a clearing device moved the loop_filter
 testbench's leak and was taken out again), the 16-seed leak print
-(the loop_filter testbench cannot read a seed), the forced reset run at
--40 nA in CI, the fourth offset attempt, the two-switch fix on G00 and each pair's
+(the loop_filter testbench cannot read a seed), reset_release at -40 nA in
+CI, the fourth offset attempt, the two-switch fix on G00 and each pair's
 drift referred to the input, and the converged runs at the other corners.
 CI takes longer than its aim of 60 minutes.
