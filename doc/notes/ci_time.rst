@@ -127,13 +127,15 @@ minute. Its CI run (commit 4c74f1f, clean clone, empty HOME) had 20
 ngspice runs on the 8 cores for most of its first hour. A model testbench
 then took 35 to 42 minutes against 12.6 alone, the agreement testbenches
 started 42 to 56 minutes in, and each stress run had used 36 minutes of a
-core at 84 minutes against about 17 alone, with the small block
-testbenches and the planted faults still to run; that is over 100 minutes.
+core at 84 minutes against about 17 alone. The run passed in 6362 s (106
+minutes; the specification's testbenches of signoff/hazlo.toml 5573 s, the
+planted faults 765 s), and memory peaked at 16.8 GB.
 
-The runs slow each other down: with about 20 runs on the 8 cores a stress
-run used about twice the core time that it used alone, so starting more
-runs at once cost more than the runs that the first attempt removed. Both
-attempts were taken back, and the testbenches are those of commit a447989
+The first attempt removed work but left the stress runs to start last.
+The second started them first, but with about 20 runs on the 8 cores every
+run slowed down (a stress run used about twice the core time that it used
+alone), so neither beat the 89 minutes of commit a447989. Both attempts
+were taken back, and the testbenches are those of commit a447989
 again, whose CI run took 89 minutes. tools/solver.tcl keeps the fix found
 on the way: with one reltol it had also started a second run whose
 .option line read 'reltol=', which ngspice answers with an error.
