@@ -94,8 +94,8 @@ Two attempts after the run of commit be3988d
 --------------------------------------------
 
 A CI with a limit of 7200 s did not finish the run of commit be3988d
-either. A timing survey at typical (`signoff sim` on a clean clone, up to 14
-runs on the 8 cores) read: modulator_dc 13 minutes; the agreement
+either. A timing survey at typical (`signoff sim` on a clean clone of commit
+08ed1b6, extracted loop filter, up to 14 runs on the 8 cores) read: modulator_dc 13 minutes; the agreement
 testbench 12 minutes with up to four runs at once; the model 12.6 minutes,
 of which its loop_filter testbench took 8, transfer 4.7 and lag 2.2; stress
 17 minutes at reltol 1e-5; qfg_drift at fast 17; loop_filter 9.6,
@@ -131,10 +131,12 @@ core at 84 minutes against about 17 alone. The run passed in 6362 s (106
 minutes; the specification's testbenches of signoff/hazlo.toml 5573 s, the
 planted faults 765 s), and memory peaked at 16.8 GB.
 
-The first attempt removed work but left the stress runs to start last.
-The second started them first, but with about 20 runs on the 8 cores every
-run slowed down (a stress run used about twice the core time that it used
-alone), so neither beat the 89 minutes of commit a447989. Both attempts
+The first attempt removed work but left the stress runs to start last, and
+at 74 minutes a stress run and the planted faults were still to come, so
+it was not shown to beat the 89 minutes of commit a447989. The second
+started them first, but with about 20 runs on the 8 cores the runs slowed
+each other down (a stress run used about twice the core time that it used
+alone), and it took 106 minutes. Both attempts
 were taken back, and the testbenches are those of commit a447989
 again, whose CI run took 89 minutes. tools/solver.tcl keeps the fix found
 on the way: with one reltol it had also started a second run whose
